@@ -1,0 +1,65 @@
+* Testbench supplies, references, bias, clock, reset and loop delay line
+.param tper={1/fclk} trst={8.8*tper} tramp={6*tper}
+
+* supplies and references ramp together, so start-up is part of every run
+Vdda vdda 0 pwl(0 0 {tramp} {vdd})
+Vddd vddd 0 pwl(0 0 {tramp} {vdd})
+Vbench vb 0 pwl(0 0 {tramp} {vdd})
+Vrp rp0 0 pwl(0 0 {tramp} 1.4)
+Rrp rp0 vrefp 5
+Vrn rn0 0 pwl(0 0 {tramp} 0.4)
+Rrn rn0 vrefn 5
+Vcm cm0 0 pwl(0 0 {tramp} 0.9)
+Rcm cm0 vcm 10
+
+* bias currents into the pins; IB3 follows R_B the way an on-chip V/R bias would
+Iib1 vdda ib1 pwl(0 0 {tramp} {ib})
+Iib2 vdda ib2 pwl(0 0 {tramp} {ib})
+XRB vrefp rbm 0 sky130_fd_pr__res_high_po w=1 l={rbl}
+Vrb rbm vcm 0
+Fib3 vdda ib3 Vrb 1
+
+* clock 65 % high and reset, buffered by kit cells on the bench supply
+Vclk ck0 0 pulse(0 {vdd} {tper-50p} 100p 100p {0.65*tper-100p} {tper})
+XCB ck0 0 0 vb vb clk sky130_fd_sc_hd__buf_4
+Vrst rs0 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+XRSB rs0 0 0 vb vb rst_n sky130_fd_sc_hd__buf_2
+Vrate rt0 0 pwl(0 0 {tramp} {rate*vdd})
+XRTB rt0 0 0 vb vb rate sky130_fd_sc_hd__buf_2
+
+* loop delay line, sixteen kit inverters with trimmed loads
+.subckt dstage a y vb cl=300f
+XI a 0 0 vb vb y sky130_fd_sc_hd__inv_1
+CL y 0 {cl}
+.ends dstage
+XL1 q l1 vb dstage cl={cl}
+XL2 l1 l2 vb dstage cl={cl}
+XL3 l2 l3 vb dstage cl={cl}
+XL4 l3 l4 vb dstage cl={cl}
+XL5 l4 l5 vb dstage cl={cl}
+XL6 l5 l6 vb dstage cl={cl}
+XL7 l6 l7 vb dstage cl={cl}
+XL8 l7 l8 vb dstage cl={cl}
+XL9 l8 l9 vb dstage cl={cl}
+XL10 l9 l10 vb dstage cl={cl}
+XL11 l10 l11 vb dstage cl={cl}
+XL12 l11 l12 vb dstage cl={cl}
+XL13 l12 l13 vb dstage cl={cl}
+XL14 l13 l14 vb dstage cl={cl}
+XL15 l14 l15 vb dstage cl={cl}
+XL16 l15 l16 vb dstage cl={cl}
+XDB1 l16 0 0 vb vb l17 sky130_fd_sc_hd__inv_2
+XDB2 l17 0 0 vb vb d sky130_fd_sc_hd__inv_2
+
+
+* row parameters as voltages, so that .control can read them
+Vpar_tper ptper 0 {tper}
+Vpar_eld peld 0 {eld}
+R_ptper ptper 0 1meg
+R_peld peld 0 1meg
+Vpar_vdd pvdd 0 {vdd}
+R_pvdd pvdd 0 1meg
+Vpar_ncyc pncyc 0 {ncyc}
+R_pncyc pncyc 0 1meg
+Vpar_nmeas pnmeas 0 {nmeas}
+R_pnmeas pnmeas 0 1meg

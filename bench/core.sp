@@ -1,0 +1,64 @@
+Compensation core: DAC, quantizer core and network on both real integrators
+.param rate=1 eld=0.5
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} cl=300f ncyc=52 nmeas=12
+.include ../ip/ctdsm.spice
+.include common.inc
+
+* comparator input pattern, 50 mV differential through 1 k: alternating
+* decisions, then runs of four and six equal ones, repeating every 20 cycles
+Vcp cp0 vcm pwl(
++ 0 0.025 {0.7*tper} 0.025 {0.7*tper+100p} -0.025 {1.7*tper} -0.025 {1.7*tper+100p} 0.025
++ {2.7*tper} 0.025 {2.7*tper+100p} -0.025 {3.7*tper} -0.025 {3.7*tper+100p} -0.025
++ {4.7*tper} -0.025 {4.7*tper+100p} 0.025 {5.7*tper} 0.025 {5.7*tper+100p} -0.025
++ {6.7*tper} -0.025 {6.7*tper+100p} 0.025 {7.7*tper} 0.025 {7.7*tper+100p} 0.025
++ {8.7*tper} 0.025 {8.7*tper+100p} 0.025 {9.7*tper} 0.025 {9.7*tper+100p} 0.025
++ {10.7*tper} 0.025 {10.7*tper+100p} -0.025 {11.7*tper} -0.025 {11.7*tper+100p} -0.025
++ {12.7*tper} -0.025 {12.7*tper+100p} -0.025 {13.7*tper} -0.025 {13.7*tper+100p} -0.025
++ {14.7*tper} -0.025 {14.7*tper+100p} -0.025 {15.7*tper} -0.025 {15.7*tper+100p} -0.025
++ {16.7*tper} -0.025 {16.7*tper+100p} 0.025 {17.7*tper} 0.025 {17.7*tper+100p} 0.025
++ {18.7*tper} 0.025 {18.7*tper+100p} 0.025 {20*tper} 0.025) r=0
+Rcp cp0 cinp 1k
+Vcn cn0 vcm pwl(
++ 0 -0.025 {0.7*tper} -0.025 {0.7*tper+100p} 0.025 {1.7*tper} 0.025 {1.7*tper+100p} -0.025
++ {2.7*tper} -0.025 {2.7*tper+100p} 0.025 {3.7*tper} 0.025 {3.7*tper+100p} 0.025
++ {4.7*tper} 0.025 {4.7*tper+100p} -0.025 {5.7*tper} -0.025 {5.7*tper+100p} 0.025
++ {6.7*tper} 0.025 {6.7*tper+100p} -0.025 {7.7*tper} -0.025 {7.7*tper+100p} -0.025
++ {8.7*tper} -0.025 {8.7*tper+100p} -0.025 {9.7*tper} -0.025 {9.7*tper+100p} -0.025
++ {10.7*tper} -0.025 {10.7*tper+100p} 0.025 {11.7*tper} 0.025 {11.7*tper+100p} 0.025
++ {12.7*tper} 0.025 {12.7*tper+100p} 0.025 {13.7*tper} 0.025 {13.7*tper+100p} 0.025
++ {14.7*tper} 0.025 {14.7*tper+100p} 0.025 {15.7*tper} 0.025 {15.7*tper+100p} 0.025
++ {16.7*tper} 0.025 {16.7*tper+100p} -0.025 {17.7*tper} -0.025 {17.7*tper+100p} -0.025
++ {18.7*tper} -0.025 {18.7*tper+100p} -0.025 {20*tper} -0.025) r=0
+Rcn cn0 cinn 1k
+
+* modulator input at rest
+Rip vcm inp 100
+Rin vcm inn 100
+
+XF inp inn vcm ib1 ib2 rate vg1p vg1n vg2p vg2n outp1 outn1 outp2 outn2 vdda 0 lfilter
+XLD clk outp2 outn2 ldp ldn vdda 0 strongarm
+XDAC d rate vrefp vrefn dac1p dac1n dac2p dac2n vddd 0 rdac
+XQ clk cinp cinn d rst_n ib3 vcm q ca1 cb1 da1 db1 ca2 cb2 da2 db2 vdda 0 vddd 0 qcore
+XCC ca1 cb1 da1 db1 ca2 cb2 da2 db2 cmp1p cmp1n cmp2p cmp2n 0 ccnet
+
+* port currents into each virtual ground
+Vad1p dac1p vg1p 0
+Vad1n dac1n vg1n 0
+Vad2p dac2p vg2p 0
+Vad2n dac2n vg2n 0
+Vac1p cmp1p vg1p 0
+Vac1n cmp1n vg1n 0
+Vac2p cmp2p vg2p 0
+Vac2n cmp2n vg2n 0
+
+.control
+set dacedge = xdac.dgate
+.endc
+.include trim.inc
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata core.dat v(clk) v(d) i(vad1p) i(vad1n) i(vac1p) i(vac1n) i(vad2p) i(vad2n) i(vac2p) i(vac2n)
+.endc
+.end

@@ -1,0 +1,8 @@
+* Whole modulator with its input, for loop_fast and loop_slow
+* 0.25 FS DC input through 100 ohm per side
+Vip ip0 0 pwl(0 0 {tramp} {0.9+vin/2})
+Rip ip0 inp 100
+Vin in0 0 pwl(0 0 {tramp} {0.9-vin/2})
+Rin in0 inn 100
+
+XDUT inp inn vrefp vrefn vcm ib1 ib2 ib3 clk rate rst_n q d vdda 0 vddd 0 ctdsm

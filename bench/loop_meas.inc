@@ -1,0 +1,32 @@
+* Loop testbench figures over the measured cycles
+.control
+* bitstream, Q sampled late in each of the 256 measured cycles
+let k = 0
+let bsum = 0
+while k < 256
+  let ts = tmeas0 + (k + 0.9)*tper
+  meas tran qk find v(q) at=$&ts
+  let bsum = bsum + 2*qk/vdd0 - 1
+  let k = k + 1
+end
+let bm = bsum/256
+echo "bit_mean = $&bm"
+
+* integrator swings, differential peak
+let v1d = v(xdut.outp1) - v(xdut.outn1)
+let v2d = v(xdut.outp2) - v(xdut.outn2)
+meas tran v1max max v1d from=$&tmeas0 to=$&tfull
+meas tran v1min min v1d from=$&tmeas0 to=$&tfull
+meas tran v2max max v2d from=$&tmeas0 to=$&tfull
+meas tran v2min min v2d from=$&tmeas0 to=$&tfull
+let p1 = max(v1max, -v1min)
+let p2 = max(v2max, -v2min)
+echo "int1_peak = $&p1"
+echo "int2_peak = $&p2"
+
+* power from VDDA and VDDD
+meas tran ia avg i(vdda) from=$&tmeas0 to=$&tfull
+meas tran id avg i(vddd) from=$&tmeas0 to=$&tfull
+let pmw = -(ia + id)*vdd0*1000
+echo "power_mw = $&pmw"
+.endc

@@ -1,0 +1,3 @@
+.include ratesw.spice
+.subckt opamp1 a y vdd vss
+.ends

@@ -1,0 +1,1 @@
+"""Measurements on ngspice results of the CT delta-sigma modulator benches."""

@@ -1,0 +1,157 @@
+"""Feedback charge per clock cycle, from the port currents of the core testbench.
+
+Each cycle runs from one rising CLK edge to the next. Its charge on a path is the
+integral of the differential current (n side minus p side, halved) of the DAC port
+and the compensation port together, which is positive for a decision of 1. The
+ideal NRZ charge is the DAC's own steady current times the period. We take the
+steady current as the median over cycles whose decision changed neither in that
+cycle nor in the one before, so that one bad cycle cannot move the reference.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+COLUMNS = ("time", "v(clk)", "v(d)")
+PATHS = {
+    1: ("i(vad1p)", "i(vad1n)", "i(vac1p)", "i(vac1n)"),
+    2: ("i(vad2p)", "i(vad2n)", "i(vac2p)", "i(vac2n)"),
+}
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as exc:
+        raise MeasurementError(f"cannot read {path}: {exc.strerror}") from exc
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: no header line starting with 'time'")
+    data = []
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasurementError(
+                f"{path}: line {number} has {len(row)} fields, the header has {len(header)}")
+        try:
+            data.append([float(field) for field in row])
+        except ValueError as exc:
+            raise MeasurementError(f"{path}: line {number} is not numeric") from exc
+    if len(data) < 2:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    table = np.array(data)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name.lower(): table[:, k] for k, name in enumerate(header)}
+
+
+def rising_edges(time, volts, threshold):
+    """Times where the waveform rises through the threshold, linearly interpolated."""
+    above = volts >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    frac = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + frac * (time[index + 1] - time[index])
+
+
+def interval_integrals(time, current, edges):
+    """Integral of the current between consecutive edges (trapezoids, exact at the edges)."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    at_edges = np.interp(edges, time, cumulative)
+    return np.diff(at_edges)
+
+
+def decisions(time, volts, edges, threshold, late=0.9):
+    """Decision in force late in each cycle: +1 or -1 per interval between edges."""
+    sample = edges[:-1] + late * np.diff(edges)
+    return np.where(np.interp(sample, time, volts) >= threshold, 1, -1)
+
+
+def path_errors(charge, decision, period):
+    """Per-cycle error of the charge against the ideal NRZ charge, in percent.
+
+    Returns a dict with the steady current, the error of each cycle and the
+    signed charge of rising and falling decisions.
+    """
+    charge = np.asarray(charge, dtype=float)
+    decision = np.asarray(decision)
+    if len(charge) != len(decision) or len(charge) < 3:
+        raise MeasurementError("need at least three cycles with a decision each")
+    change = np.concatenate(([False], decision[1:] != decision[:-1]))
+    settled = ~change & np.concatenate(([False], ~change[:-1]))
+    settled[0] = False
+    if not settled.any():
+        raise MeasurementError("no cycle with a steady decision, so no steady DAC current")
+    if not change[1:].any():
+        raise MeasurementError("no cycle in which the decision changed")
+    steady = np.median(np.abs(charge[settled]) / period[settled])
+    ideal = steady * period
+    error = 100.0 * (charge - decision * ideal) / ideal
+    rise = change & (decision > 0)
+    fall = change & (decision < 0)
+    result = {
+        "steady": steady,
+        "error": error,
+        "worst": float(np.max(np.abs(error[1:]))),
+        "rise": float(100.0 * np.mean(charge[rise] / ideal[rise])) if rise.any() else float("nan"),
+        "fall": float(100.0 * np.mean(charge[fall] / ideal[fall])) if fall.any() else float("nan"),
+    }
+    result["skew"] = (result["rise"] + result["fall"]) / 2
+    return result
+
+
+def core_figures(waves, skip):
+    """Figures of the core testbench from its wrdata columns."""
+    for name in COLUMNS + PATHS[1] + PATHS[2]:
+        if name not in waves:
+            raise MeasurementError(f"column {name} is missing")
+    time = waves["time"]
+    clock = waves["v(clk)"]
+    swing = np.max(clock) - np.min(clock)
+    if swing < 0.5:
+        raise MeasurementError("the clock does not switch")
+    threshold = np.min(clock) + swing / 2
+    edges = rising_edges(time, clock, threshold)[skip:]
+    if len(edges) < 5:
+        raise MeasurementError(f"only {len(edges)} clock edges after skipping {skip}")
+    period = np.diff(edges)
+    decision = decisions(time, waves["v(d)"], edges, threshold)
+    figures = {"cycles": len(period)}
+    for number, (dac_p, dac_n, comp_p, comp_n) in PATHS.items():
+        current = (waves[dac_n] + waves[comp_n] - waves[dac_p] - waves[comp_p]) / 2
+        result = path_errors(interval_integrals(time, current, edges), decision, period)
+        figures[f"charge{number}_err_pct"] = result["worst"]
+        figures[f"charge{number}_rise_pct"] = result["rise"]
+        figures[f"charge{number}_fall_pct"] = result["fall"]
+        figures[f"charge{number}_skew_pct"] = result["skew"]
+        figures[f"i_dac{number}_ua"] = result["steady"] * 1e6
+    figures["charge_err_pct"] = max(figures["charge1_err_pct"], figures["charge2_err_pct"])
+    figures["charge_skew_pct"] = max(abs(figures["charge1_skew_pct"]), abs(figures["charge2_skew_pct"]))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Charge per cycle of the core testbench")
+    parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/core.dat)")
+    parser.add_argument("--skip", type=int, default=12, help="clock edges left out at the start")
+    args = parser.parse_args(argv)
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core.dat")
+    try:
+        figures = core_figures(read_wrdata(path), args.skip)
+    except MeasurementError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

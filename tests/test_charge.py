@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from ctdsm_meas import charge
+
+PERIOD = 31.25e-9
+CURRENT = 20e-6
+POINTS = 400
+
+
+def synthetic(bits, delay=0.5, gain=1.0, extra=None, rise_gain=None):
+    """Clock, decision and port currents of an ideal DAC with tracking compensation.
+
+    The DAC keeps the old decision for delay*PERIOD after each rising edge; the
+    compensation puts back gain times the lost area as a square pulse before the
+    next edge. extra maps a cycle to a charge added there, in units of I*T.
+    """
+    sample = np.arange(len(bits) * POINTS + 1)
+    time = sample * PERIOD / POINTS
+    phase = (sample % POINTS) / POINTS
+    cycle = np.minimum(sample // POINTS, len(bits) - 1)
+    new = np.array(bits)[cycle]
+    old = np.array([bits[0]] + list(bits[:-1]))[cycle]
+    dac = np.where(phase < delay, old, new) * CURRENT
+    window = (phase >= delay) & (phase < 0.95)
+    pulse = np.where(window, (new - old) * CURRENT * delay / (0.95 - delay), 0.0)
+    scale = np.full(len(bits), gain)
+    if rise_gain is not None:
+        scale = np.where(np.array(bits) > 0, rise_gain, gain)
+    comp = pulse * scale[cycle]
+    if extra:
+        for index, amount in extra.items():
+            inside = (cycle == index) & (phase >= 0.2) & (phase < 0.3)
+            comp = comp + np.where(inside, amount * CURRENT / 0.1, 0.0)
+    clock = np.where(phase < 0.65, 1.8, 0.0)
+    clock[0] = 0.0
+    d_level = np.where(phase < delay, old, new)
+    waves = {"time": time, "v(clk)": clock, "v(d)": np.where(d_level > 0, 1.8, 0.0)}
+    for number, share in ((1, 1.0), (2, 0.2)):
+        waves[f"i(vad{number}p)"] = -share * dac
+        waves[f"i(vad{number}n)"] = share * dac
+        waves[f"i(vac{number}p)"] = -share * comp
+        waves[f"i(vac{number}n)"] = share * comp
+    return waves
+
+
+BITS = [1, -1, 1, -1, -1, 1, -1, 1, 1, 1, 1, -1, -1, -1, -1, -1, -1, 1, 1, 1] * 2
+
+
+def test_exact_compensation_gives_small_error():
+    figures = charge.core_figures(synthetic(BITS), skip=0)
+    assert figures["charge_err_pct"] < 0.5
+    assert figures["i_dac1_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["i_dac2_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_double_compensation_is_caught():
+    figures = charge.core_figures(synthetic(BITS, gain=2.0), skip=0)
+    assert figures["charge1_err_pct"] == pytest.approx(100.0, abs=1.0)
+    assert figures["charge_err_pct"] > 5.0
+
+
+def test_error_follows_the_delay():
+    figures = charge.core_figures(synthetic(BITS, delay=0.3, gain=1.1), skip=0)
+    assert figures["charge1_err_pct"] == pytest.approx(0.1 * 2 * 0.3 * 100.0, abs=0.3)
+
+
+def test_sign_swapped_compensation_is_caught():
+    figures = charge.core_figures(synthetic(BITS, gain=-1.0), skip=0)
+    assert figures["charge1_err_pct"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_worst_cycle_in_either_order():
+    early = charge.core_figures(synthetic(BITS, extra={5: 0.03, 30: -0.07}), skip=0)
+    late = charge.core_figures(synthetic(BITS, extra={5: -0.07, 30: 0.03}), skip=0)
+    assert early["charge1_err_pct"] == pytest.approx(7.0, abs=0.2)
+    assert late["charge1_err_pct"] == pytest.approx(7.0, abs=0.2)
+
+
+def test_rising_and_falling_charges_apart():
+    figures = charge.core_figures(synthetic(BITS, gain=1.0, rise_gain=1.02), skip=0)
+    assert figures["charge1_rise_pct"] == pytest.approx(102.0, abs=0.2)
+    assert figures["charge1_fall_pct"] == pytest.approx(-100.0, abs=0.2)
+    assert figures["charge1_skew_pct"] == pytest.approx(1.0, abs=0.1)
+
+
+def write(path, waves, rows=None):
+    names = list(waves)
+    table = np.column_stack([waves[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in table[:rows]:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "core.dat"
+    write(path, synthetic(BITS))
+    assert charge.main(["--data", str(path), "--skip", "0"]) == 0
+
+
+def test_truncated_file_fails(tmp_path, capsys):
+    path = tmp_path / "core.dat"
+    write(path, synthetic(BITS))
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2 - 7])
+    assert charge.main(["--data", str(path), "--skip", "0"]) == 1
+    assert "fields" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "core.dat"
+    write(path, synthetic(BITS))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert charge.main(["--data", str(path), "--skip", "0"]) == 1
+    assert "not numeric" in capsys.readouterr().err
+
+
+def test_missing_column_and_missing_file_fail(tmp_path, capsys):
+    waves = synthetic(BITS)
+    del waves["i(vac2n)"]
+    path = tmp_path / "core.dat"
+    write(path, waves)
+    assert charge.main(["--data", str(path), "--skip", "0"]) == 1
+    assert "i(vac2n)" in capsys.readouterr().err
+    assert charge.main(["--data", str(tmp_path / "none.dat")]) == 1
+
+
+def test_short_record_fails():
+    with pytest.raises(charge.MeasurementError):
+        charge.core_figures(synthetic(BITS[:4]), skip=0)
