@@ -1,6 +1,12 @@
 * Testbench supplies, references, bias, clock, reset and loop delay line
 .param tper={1/fclk} trst={8.8*tper} tramp={6*tper}
 
+* first delay line trim point: about 8.5 ps/fF a stage at tt, so 0.8 of the
+* load that should give the target (the second point is 1.2 of it)
+.param clguess={max((eld*tper - 1n)/(16*8.5e-12)*1e-15, 5e-15)}
+.param cl={0.8*clguess}
+.tran {tper/50} {16*tper}
+
 * supplies and references ramp together, so start-up is part of every run
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
 Vddd vddd 0 pwl(0 0 {tramp} {vdd})
@@ -63,3 +69,5 @@ Vpar_ncyc pncyc 0 {ncyc}
 R_pncyc pncyc 0 1meg
 Vpar_nmeas pnmeas 0 {nmeas}
 R_pnmeas pnmeas 0 1meg
+Vpar_cl pcl 0 {cl}
+R_pcl pcl 0 1meg

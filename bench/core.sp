@@ -1,6 +1,6 @@
 Compensation core: DAC, quantizer core and network on both real integrators
 .param rate=1 eld=0.5
-.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} cl=300f ncyc=52 nmeas=12
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=33 nmeas=12
 .include ../ip/ctdsm.spice
 .include common.inc
 
@@ -52,7 +52,7 @@ Vac2p cmp2p vg2p 0
 Vac2n cmp2n vg2n 0
 
 .control
-set dacedge = xdac.dgate
+set dacedge = xdac.dac_gate_p
 .endc
 .include trim.inc
 .control

@@ -1,31 +1,30 @@
 * Delay line trim and the measured run. The deck sets dacedge, the net of the DAC edge.
 .control
 set num_threads=1
-op
-let tp0 = v(ptper)
-let eld0 = v(peld)
-let vdd0 = v(pvdd)
-let nc0 = v(pncyc)
-let nm0 = v(pnmeas)
+
+* first short run at the deck's load, second at 1.5 times it, then the load
+* on the straight line through them, since the line delay is affine in its load
+run
+let tp0 = v(ptper)[0]
+let eld0 = v(peld)[0]
+let vdd0 = v(pvdd)[0]
+let nc0 = v(pncyc)[0]
+let nm0 = v(pnmeas)[0]
+let cla0 = v(pcl)[0]
 setplot const
-let tper = op1.tp0
-let eld = op1.eld0
-let vdd0 = op1.vdd0
+let tper = tran1.tp0
+let eld = tran1.eld0
+let vdd0 = tran1.vdd0
 let vth = vdd0/2
 let target = eld*tper
 let tstep = tper/50
-let tshort = 24*tper
-let tfull = op1.nc0*tper
-let tmeas0 = op1.nm0*tper
-let tfrom = 12*tper
-
-* two short runs at known loads, then the load on the straight line through
-* them, since the line delay is affine in its load
-let cla = 100f
-let clb = 400f
-alterparam cl = $&cla
-reset
-tran $&tstep $&tshort
+let tshort = 16*tper
+let tfull = tran1.nc0*tper
+let tmeas0 = tran1.nm0*tper
+let tfrom = 11*tper
+let cla = tran1.cla0
+let clb = 1.5*cla
+setplot tran1
 meas tran e1 when v($dacedge)=$&vth cross=1 td=$&tfrom
 let tb = e1 - tper
 meas tran c1 when v(clk)=$&vth rise=1 td=$&tb

@@ -8,28 +8,16 @@ XRS mid vg vss sky130_fd_pr__res_high_po w=1 l={lrest}
 XSW mid vg rate rateb vdd vss ratesw
 .ends rbank
 
-.subckt lfilter inp inn vcm ib1 ib2 rate vg1p vg1n vg2p vg2n outp1 outn1 outp2 outn2 vdda vssa
-
-* mode select
-XRI rate vssa vssa vdda vdda rateb sky130_fd_sc_hd__inv_2
+* Integrator 1 network: input banks, C1 and the resonator T from integrator 2
+.subckt int1net inp inn vcm rate rateb vg1p vg1n outp1 outn1 outp2 outn2 vdda vssa
 
 * input banks, R_IN = 25 k fast
 XBIP inp vg1p rate rateb vdda vssa rbank lfast=75.80 lrest=229.7
 XBIN inn vg1n rate rateb vdda vssa rbank lfast=75.80 lrest=229.7
 
-* integrator 1, C1 = 12 pF for a 220 ohm virtual ground during the dump
+* C1 = 12 pF for a 220 ohm virtual ground during the dump
 XC1P outn1 vg1p sky130_fd_pr__cap_mim_m3_1 w=77.4 l=77.4
 XC1N outp1 vg1n sky130_fd_pr__cap_mim_m3_1 w=77.4 l=77.4
-XA1 vg1p vg1n outp1 outn1 vcm ib1 vdda vssa opamp1
-
-* R_12 = 26.04 k fast
-XB12P outp1 vg2p rate rateb vdda vssa rbank lfast=79.00 lrest=239.35
-XB12N outn1 vg2n rate rateb vdda vssa rbank lfast=79.00 lrest=239.35
-
-* integrator 2, C2 = 3 pF
-XC2P outn2 vg2p sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XC2N outp2 vg2n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XA2 vg2p vg2n outp2 outn2 vcm ib2 vdda vssa opamp2
 
 * resonator T, 579 k fast and 2.32 M slow: only its virtual-ground leg switches,
 * so that leg is 125 k fast and 603 k slow
@@ -45,10 +33,33 @@ Cw1 vg1p vssa 30f
 Cw2 vg1n vssa 30f
 Cw3 outp1 vssa 40f
 Cw4 outn1 vssa 40f
+.ends int1net
+
+* Integrator 2 network: R_12 banks and C2
+.subckt int2net outp1 outn1 rate rateb vg2p vg2n outp2 outn2 vdda vssa
+
+* R_12 = 26.04 k fast
+XB12P outp1 vg2p rate rateb vdda vssa rbank lfast=79.00 lrest=239.35
+XB12N outn1 vg2n rate rateb vdda vssa rbank lfast=79.00 lrest=239.35
+
+* C2 = 3 pF
+XC2P outn2 vg2p sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+XC2N outp2 vg2n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* wire load estimates
 Cw5 vg2p vssa 20f
 Cw6 vg2n vssa 20f
 Cw7 outp2 vssa 30f
 Cw8 outn2 vssa 30f
+.ends int2net
+
+* Loop filter: both integrators with their networks
+.subckt lfilter inp inn vcm ib1 ib2 rate vg1p vg1n vg2p vg2n outp1 outn1 outp2 outn2 vdda vssa
+XRI rate vssa vssa vdda vdda rateb sky130_fd_sc_hd__inv_2
+XN1 inp inn vcm rate rateb vg1p vg1n outp1 outn1 outp2 outn2 vdda vssa int1net
+XA1 vg1p vg1n outp1 outn1 vcm ib1 vdda vssa opamp1
+XN2 outp1 outn1 rate rateb vg2p vg2n outp2 outn2 vdda vssa int2net
+XA2 vg2p vg2n outp2 outn2 vcm ib2 vdda vssa opamp2
 .ends lfilter
 
 .subckt ctdsm inp inn vrefp vrefn vcm ib1 ib2 ib3 clk rate rst_n q d vdda vssa vddd vssd

@@ -1,0 +1,151 @@
+* ELD compensation charge sources, dump and clear switches
+.subckt ccsw chp chpb chn chnb dmp dmpb clr clrb ib3 vcm ca1 cb1 da1 db1 ca2 cb2 da2 db2 vdd vss
+
+* Every mirror is built from one unit (4 uA at IB3 = 20 uA) drawn as separate
+* instances, so the 2 and 0.4 ratios average their own mismatch. Each leg has a
+* cascode whose gate sits one IR drop (XRN 10 k, XRP 12.5 k) beyond the unit
+* gates. That keeps every unit at the same drain voltage, and at ss every device
+* still has about 140 mV with a plate at VCM + 0.25 V. In the slow mode the drop
+* is four times smaller, which costs up to 3 % on the PMOS side at ff.
+
+* input leg, 5 units, IB3 flows into ib3
+XRN ib3 nbias vss sky130_fd_pr__res_high_po w=1 l=29.87
+XNC0 nbias ib3 nref0 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XN00 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN01 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN02 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN03 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN04 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* PMOS reference leg, 5 units each way
+XNC1 pcasg ib3 nref1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XN10 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN11 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN12 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN13 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN14 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRP pbias pcasg vss sky130_fd_pr__res_high_po w=1 l=37.56
+XPC1 pbias pcasg pref1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XP10 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP11 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP12 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP13 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP14 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+
+* path 1 source and sink, 10 units each (40 uA)
+XPC2 src1 pcasg pcas1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP20 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP21 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP22 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP23 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP24 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP25 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP26 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP27 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP28 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP29 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XNC2 snk1 ib3 ncas1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XN20 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN21 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN22 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN23 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN24 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN25 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN26 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN27 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN28 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN29 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* path 2 source and sink, 2 units each (8 uA)
+XPC3 src2 pcasg pcas2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP30 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XP31 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XNC3 snk2 ib3 ncas2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XN30 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN31 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* local gate drivers
+* Every control line gets one inverter, sized to its load, so the relative
+* timing set by the control generator survives the very different switch loads.
+XD1 chp vss vss vdd vdd chp_low sky130_fd_sc_hd__inv_2
+XD2 chpb vss vss vdd vdd chp_high sky130_fd_sc_hd__inv_4
+XD3 chn vss vss vdd vdd chn_low sky130_fd_sc_hd__inv_2
+XD4 chnb vss vss vdd vdd chn_high sky130_fd_sc_hd__inv_4
+XD5 dmp vss vss vdd vdd dmp_low sky130_fd_sc_hd__inv_16
+XD6 dmpb vss vss vdd vdd dmp_high sky130_fd_sc_hd__inv_8
+XD7 clr vss vss vdd vdd clr_low sky130_fd_sc_hd__inv_8
+XD8 clrb vss vss vdd vdd clr_high sky130_fd_sc_hd__inv_4
+
+* path 1 steering, CHP sinks from ca1 and sources into cb1
+XSP1A cb1 chp_low src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XSP1B ca1 chn_low src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XSN1A ca1 chp_high snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSN1B cb1 chn_high snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Outside the window both currents park on vcm. The two mirrored branches
+* leave the same node capacitance on src1 and snk1 for either window.
+XSP1C park_src1a chp_high src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XSP1D vcm chn_high park_src1a vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XSP1E park_src1b chn_high src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XSP1F vcm chp_high park_src1b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XSN1C park_snk1a chp_low snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSN1D vcm chn_low park_snk1a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSN1E park_snk1b chn_low snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSN1F vcm chp_low park_snk1b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* path 2 steering, CHP sinks from ca2 and sources into cb2
+XSP2A cb2 chp_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSP2B ca2 chn_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSN2A ca2 chp_high snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSN2B cb2 chn_high snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* parking on vcm
+XSP2C park_src2a chp_high src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSP2D vcm chn_high park_src2a vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSP2E park_src2b chn_high src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSP2F vcm chp_high park_src2b vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSN2C park_snk2a chp_low snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSN2D vcm chn_low park_snk2a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSN2E park_snk2b chn_low snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSN2F vcm chp_low park_snk2b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* path 1 dump, about 200 ohm at ss
+* The NMOS matches the PMOS width so that their overlap charge cancels when the
+* dump opens. A lone PMOS would kick the floating plates up by about 0.3 V.
+XMP1A ca1 dmp_low da1 da1 sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 as=21.75 ad=21.75 ps=150.6 pd=150.6
+XMN1A ca1 dmp_high da1 vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 as=21.75 ad=21.75 ps=150.6 pd=150.6
+XMP1B cb1 dmp_low db1 db1 sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 as=21.75 ad=21.75 ps=150.6 pd=150.6
+XMN1B cb1 dmp_high db1 vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 as=21.75 ad=21.75 ps=150.6 pd=150.6
+
+* path 1 clear to vcm, about 500 ohm at ss
+XCP1A ca1 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XCN1A ca1 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XCP1B cb1 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XCN1B cb1 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+
+* path 2 dump, about 1 k at ss
+XMP2A ca2 dmp_low da2 da2 sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMN2A ca2 dmp_high da2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMP2B cb2 dmp_low db2 db2 sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMN2B cb2 dmp_high db2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
+
+* path 2 clear to vcm, about 2.3 k at ss
+XCP2A ca2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCN2A ca2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCP2B cb2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCN2B cb2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* wire load estimate
+Cw1 ib3 vss 5f
+Cw2 pbias vss 5f
+Cw3 src1 vss 3f
+Cw4 snk1 vss 3f
+Cw5 src2 vss 2f
+Cw6 snk2 vss 2f
+Cw7 chp_low vss 5f
+Cw8 chp_high vss 5f
+Cw9 chn_low vss 5f
+Cw10 chn_high vss 5f
+Cw11 dmp_low vss 15f
+Cw12 dmp_high vss 10f
+Cw13 clr_low vss 10f
+Cw14 clr_high vss 8f
+.ends ccsw

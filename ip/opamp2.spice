@@ -1,0 +1,65 @@
+* Second-integrator op-amp, two-stage Miller with resistive CMFB
+
+.subckt opamp2_amp inp inn outp outn cmc ib vdd vss
+
+* bias (tail 3 x IB)
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* input pair
+XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* loads, set by the CMFB
+XM3 o1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.75 as=5.075 ad=5.075 ps=35.58 pd=35.58
+XM4 o1n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.75 as=5.075 ad=5.075 ps=35.58 pd=35.58
+
+* A small fixed pull-down keeps the first stage from locking with its outputs low
+* when the inputs follow the outputs at DC (unity-gain or inductor-held benches).
+XM9 o1p ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM10 o1n ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output stage, 10 x IB a side for the dump current of path 2
+XM5 outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 as=29 ad=29 ps=200.58 pd=200.58
+XM6 outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 as=29 ad=29 ps=200.58 pd=200.58
+XM7 outp ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XM8 outn ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+
+* Miller compensation
+XRZ1 o1p zp vss sky130_fd_pr__res_high_po w=5 l=6.41
+XRZ2 o1n zn vss sky130_fd_pr__res_high_po w=5 l=6.41
+XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XCC2 zn outn sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+
+* wire load estimate
+Cw1 outp vss 5f
+Cw2 outn vss 5f
+Cw3 o1p vss 2f
+Cw4 o1n vss 2f
+Cw5 tail vss 2f
+.ends opamp2_amp
+
+.subckt opamp2_cmfb outp outn vcm cmc ib vdd vss
+
+* output CM sense
+XRS1 outp cms vss sky130_fd_pr__res_high_po w=1 l=306.68
+XRS2 outn cms vss sky130_fd_pr__res_high_po w=1 l=306.68
+XCS1 outp cms sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCS2 outn cms sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* error amplifier
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM1 cmc cms tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM2 ref vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM3 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM4 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* wire load estimate
+Cw1 cmc vss 5f
+Cw2 cms vss 2f
+.ends opamp2_cmfb
+
+.subckt opamp2 inp inn outp outn vcm ib vdd vss
+Xamp inp inn outp outn cmc ib vdd vss opamp2_amp
+Xcmfb outp outn vcm cmc ib vdd vss opamp2_cmfb
+.ends opamp2

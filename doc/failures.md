@@ -1,0 +1,40 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix, and names the run that showed it.
+
+## Path 2 compensation above the NRZ charge
+
+The loop plan put an extra 23 % of compensation charge on path 2 (epsilon = 0.23) to
+cancel the late arrival of path 1's compensation. In a change cycle at half a period
+that makes path 2 deliver 123 % of its NRZ charge, which breaks the specification's
+limit of 5 % on the feedback charge per cycle. Epsilon is now zero, so both paths
+put back exactly the lost area. Without the extra charge the ideal loop loses about
+2 dB at the low-RC extreme, where the integrators run fast. The nominal RC products
+were therefore moved from 15 % to 33 % above the ideal coefficients
+(R_12 = 26.04 k, R_G = 579 k effective, C2 = 3 pF). `python3 tools/ideal_loop.py`
+gives the figures below for both choices.
+
+## Rate switch resistance at ss
+
+A first rate switch, an LVT transmission gate of 4 um NMOS and 8 um PMOS with the
+PMOS well on VDDA, measured 2.9 kohm at ss, 1.62 V, -40 C at VCM (0.56 kohm at tt),
+which is 12 % of a 25 k bank. The NMOS is off there and the PMOS suffers body effect.
+The switch now has a 60 um LVT PMOS with its well on the virtual-ground side and a
+10 um LVT NMOS: 254 ohm at ss, 118 ohm at tt and 84 ohm at ff (one-off operating
+point runs of the switch alone at each corner).
+
+The design values with epsilon = 0 (first table) and 0.23 (second), 2^14 points,
+peak over -6 to -1 dBFS, x1 and x2 peaks at 0.25 FS DC:
+
+| RC against nominal | epsilon | x1 peak (V) | x2 peak (V) | peak SNDR (dB) |
+|---|---|---|---|---|
+| 0.765 | 0 | 0.366 | 0.347 | 59.0 |
+| 1.000 | 0 | 0.281 | 0.233 | 60.4 |
+| 1.265 | 0 | 0.226 | 0.167 | 58.0 |
+| 0.765 | 0.23 | 0.355 | 0.340 | 60.3 |
+| 1.000 | 0.23 | 0.257 | 0.219 | 60.4 |
+| 1.265 | 0.23 | 0.203 | 0.163 | 57.7 |
+
+With the plan's values (RC products 15 % above ideal) and epsilon = 0, a first
+version of the same script gave 54.0 dB at the low-RC extreme, which is the case
+the new nominal removes.
