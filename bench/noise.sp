@@ -8,7 +8,6 @@ Vcm cm0 0 0.9
 Rcm cm0 vcm 10
 Iib1 vdda ib1 20u
 Iib2 vdda ib2 20u
-Iib3 vdda ib3 20u
 Vrate rate 0 {vdd}
 
 * differential input from one noiseless source, 100 ohm per side
@@ -18,15 +17,12 @@ Esn sn vcm sig 0 -0.5
 Rsp sp inp 100
 Rsn sn inn 100
 
-* clock low, reset held and decision 0: clear closed, charge and dump open
-Vclk clk 0 0
-Vrst rst_n 0 0
+* decision held at 0. The compensation core is left out: with its dump
+* switches open, its network carries no current into the virtual grounds.
 Vd d 0 0
 
 XF inp inn vcm ib1 ib2 rate vg1p vg1n vg2p vg2n outp1 outn1 outp2 outn2 vdda 0 lfilter
 XDAC d rate vrefp vrefn vg1p vg1n vg2p vg2n vdda 0 rdac
-XQ clk outp2 outn2 d rst_n ib3 vcm q ca1 cb1 da1 db1 ca2 cb2 da2 db2 vdda 0 vdda 0 qcore
-XCC ca1 cb1 da1 db1 ca2 cb2 da2 db2 vg1p vg1n vg2p vg2n 0 ccnet
 
 * DC held by inductors across C1 and C2, resonant well below 1 kHz
 L1p outn1 vg1p 1e12
@@ -43,7 +39,6 @@ echo "vn_fast_uv = $&vf"
 alter vrate dc=0
 alter iib1 dc=5u
 alter iib2 dc=5u
-alter iib3 dc=5u
 noise v(outp2,outn2) vsig dec 40 1k 125k
 setplot noise4
 let vs = inoise_total*1e6

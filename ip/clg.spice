@@ -1,11 +1,20 @@
 * Control generator for the compensation switches
 .subckt clg clk d rst_n chp chpb chn chnb dmp dmpb clr clrb vdd vss
 
+* DAC driver replica
+* The window must close at the DAC edge, not at D. This copy of the DAC's gate
+* driver at a quarter of its size and load delays D by the same cells, so the
+* match holds over corners.
+xdr1 d vss vss vdd vdd dr_a sky130_fd_sc_hd__buf_2
+xdr2 dr_a vss vss vdd vdd dr_b sky130_fd_sc_hd__inv_2
+xdr3 dr_b vss vss vdd vdd dl sky130_fd_sc_hd__inv_4
+xdrc dl vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+
 * decision latches
 * QO and TR move one latch delay after a CLK edge, while every gate below takes CLK
 * directly, so CLK masks them before they change and no pulse appears at either edge.
-xqo d clk rst_n vss vss vdd vdd qo qob sky130_fd_sc_hd__dlrbn_1
-xtb d qo vss vss vdd vdd tb sky130_fd_sc_hd__xnor2_1
+xqo dl clk rst_n vss vss vdd vdd qo qob sky130_fd_sc_hd__dlrbn_1
+xtb dl qo vss vss vdd vdd tb sky130_fd_sc_hd__xnor2_1
 xt tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
 xtr t clk rst_n vss vss vdd vdd tr trb sky130_fd_sc_hd__dlrbp_1
 

@@ -38,3 +38,22 @@ peak over -6 to -1 dBFS, x1 and x2 peaks at 0.25 FS DC:
 With the plan's values (RC products 15 % above ideal) and epsilon = 0, a first
 version of the same script gave 54.0 dB at the low-RC extreme, which is the case
 the new nominal removes.
+
+## NAND SR latch hysteresis
+
+The planned NAND SR latch took the comparator outputs straight into NAND gates,
+whose input load then depended on the stored bit. That gave several mV of
+hysteresis, and 1 mV inputs of alternating sign failed in the comparator's own
+testbench. Each comparator output now drives a low-threshold inverter first,
+and the latch is a push-pull stage with a weak keeper, so both outputs see the
+same load in every cycle.
+
+## Compensation bias start-up
+
+The first core runs at the typical corner, fast mode, delay 0.5, gave 87 % and
+92 % of the NRZ charge for rising and falling changes and a worst cycle of
+29 % (signoff sim core, tt). The slow mode gave 2.2 % and 5.5 %. The plates of
+C_C1 fell together during the window: the PMOS source delivered only part of
+its current. Its mirror had about 50 pF of gate area (L = 8 um units), which
+the 20 uA reference charges in about 2 us, longer than the settling time of the
+testbench.
