@@ -1,10 +1,12 @@
 * Testbench supplies, references, bias, clock, reset and loop delay line
 .param tper={1/fclk} trst={8.8*tper} tramp={6*tper}
 
-* first delay line trim point: about 8.5 ps/fF a stage at tt, so 0.8 of the
-* load that should give the target (the second point is 1.2 of it)
+* First delay line trim point. The line takes about 8.5 ps/fF a stage at tt and
+* nearly twice that at ss, so 0.35 of the load that gives the target at tt (and
+* 0.55 of it for the second point) keeps both points well under one period,
+* where the trim can tell which clock edge a DAC edge belongs to.
 .param clguess={max((eld*tper - 1n)/(16*8.5e-12)*1e-15, 5e-15)}
-.param cl={0.8*clguess}
+.param cl={0.35*clguess}
 .tran {tper/50} {16*tper}
 
 * supplies and references ramp together, so start-up is part of every run

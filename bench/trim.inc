@@ -2,7 +2,7 @@
 .control
 set num_threads=1
 
-* first short run at the deck's load, second at 1.5 times it, then the load
+* first short run at the deck's load, second at 1.57 times it, then the load
 * on the straight line through them, since the line delay is affine in its load
 run
 let tp0 = v(ptper)[0]
@@ -23,7 +23,7 @@ let tfull = tran1.nc0*tper
 let tmeas0 = tran1.nm0*tper
 let tfrom = 11*tper
 let cla = tran1.cla0
-let clb = 1.5*cla
+let clb = 1.57*cla
 setplot tran1
 meas tran e1 when v($dacedge)=$&vth cross=1 td=$&tfrom
 let tb = e1 - tper
@@ -39,6 +39,10 @@ let tb = e1 - tper
 meas tran c1 when v(clk)=$&vth rise=1 td=$&tb
 setplot const
 let dlb = tran2.e1 - tran2.c1
+if dlb > 0.9*tper
+  echo "error: the second trim point is too close to one period to pair its edges"
+  quit 1
+end
 let cltrim = cla + (target - dla)*(clb - cla)/(dlb - dla)
 let cltp = cltrim*1e12
 echo "cl_trim_pf = $&cltp"

@@ -19,14 +19,15 @@ XBIN inn vg1n rate rateb vdda vssa rbank lfast=75.80 lrest=229.7
 XC1P outn1 vg1p sky130_fd_pr__cap_mim_m3_1 w=77.4 l=77.4
 XC1N outp1 vg1n sky130_fd_pr__cap_mim_m3_1 w=77.4 l=77.4
 
-* resonator T, 579 k fast and 2.32 M slow: only its virtual-ground leg switches,
-* so that leg is 125 k fast and 603 k slow
-XRGAP outn2 gtp vssa sky130_fd_pr__res_high_po w=1 l=383.7
-XRGCP gtp vcm vssa sky130_fd_pr__res_high_po w=1 l=145.07
-XBGP gtp vg1p rate rateb vdda vssa rbank lfast=383.7 lrest=1471.4
-XRGAN outp2 gtn vssa sky130_fd_pr__res_high_po w=1 l=383.7
-XRGCN gtn vcm vssa sky130_fd_pr__res_high_po w=1 l=145.07
-XBGN gtn vg1n rate rateb vdda vssa rbank lfast=383.7 lrest=1471.4
+* resonator T, 289.5 k fast and 1.158 M slow: only its virtual-ground leg
+* switches, so that leg is 200 k fast and 896 k slow; the long legs keep its
+* noise current low
+XRGAP outn2 gtp vssa sky130_fd_pr__res_high_po w=1 l=121.98
+XRGCP gtp vcm vssa sky130_fd_pr__res_high_po w=1 l=496.4
+XBGP gtp vg1p rate rateb vdda vssa rbank lfast=614.6 lrest=2142.3
+XRGAN outp2 gtn vssa sky130_fd_pr__res_high_po w=1 l=121.98
+XRGCN gtn vcm vssa sky130_fd_pr__res_high_po w=1 l=496.4
+XBGN gtn vg1n rate rateb vdda vssa rbank lfast=614.6 lrest=2142.3
 
 * wire load estimates
 Cw1 vg1p vssa 30f
@@ -42,9 +43,10 @@ Cw4 outn1 vssa 40f
 XB12P outp1 vg2p rate rateb vdda vssa rbank lfast=79.00 lrest=239.35
 XB12N outn1 vg2n rate rateb vdda vssa rbank lfast=79.00 lrest=239.35
 
-* C2 = 3 pF
-XC2P outn2 vg2p sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XC2N outp2 vg2n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* C2 = 6 pF, so the second state swings half as far and the virtual ground of
+* opamp2, which the DAC current of path 2 follows, moves half as much
+XC2P outn2 vg2p sky130_fd_pr__cap_mim_m3_1 w=54.77 l=54.77
+XC2N outp2 vg2n sky130_fd_pr__cap_mim_m3_1 w=54.77 l=54.77
 
 * wire load estimates
 Cw5 vg2p vssa 20f

@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from ctdsm_meas.sndr import sndr_db  # noqa: E402
 
 PERIOD = 1 / 32e6
-DESIGN = {"r_in": 25e3, "c1": 12e-12, "r_12": 26.04e3, "c2": 3e-12, "r_d2": 125e3, "r_g": 579e3}
+DESIGN = {"r_in": 25e3, "c1": 12e-12, "r_12": 26.04e3, "c2": 6e-12, "r_d2": 125e3, "r_g": 289.5e3}
 
 
 def simulate(drive, rho, eps=0.0, delay=0.5, tau=0.08, steps=32, values=DESIGN):

@@ -64,3 +64,69 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 | Q | output | logic | decision, to the delay line |
 | D | input | logic | delayed decision, to DAC and control generator |
 | VDDA, VSSA, VDDD, VSSD | supply | 1.62 to 1.98 V | tied in the testbenches |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1 |
+| opamp2 | ip/opamp2.spice | the same topology, smaller, bias from IB2 |
+| strongarm | ip/strongarm.spice | StrongARM comparator |
+| srlatch | ip/srlatch.spice | push-pull SR latch with keeper, after low-threshold input inverters |
+| clg | ip/clg.spice | control generator of sky130_fd_sc_hd cells, with a replica of the DAC driver on D |
+| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering, dump and clear switches for both paths |
+| qcore | ip/qcore.spice | strongarm, srlatch, clg and ccsw |
+| ccnet | ip/ccnet.spice | C_C1 = 1.6 pF, C_C2 = 0.32 pF (kit MIM), R_C1 and R_C2 (res_high_po) |
+| rdac | ip/rdac.spice | NRZ resistor DAC for both paths with rate banks and its gate driver |
+| ratesw | ip/ratesw.spice | rate switch used by every resistor bank |
+| ctdsm | ip/ctdsm.spice | banks, C1, C2, integrator networks, loop filter and top level |
+
+The control generator follows these equations, with QO and TR as latches cleared
+by RST_N:
+
+| Signal | Equation |
+|---|---|
+| QO | D while CLK is low |
+| T | D xor QO |
+| TR | T while CLK is high |
+| CHP, CHN | CLK and not T, and not QO or QO |
+| DMP | T or (TR and not CLK) |
+| CLR | not CLK and not TR |
+
+D enters the control generator through a quarter-size copy of the DAC's gate
+driver, so that the window closes at the DAC edge rather than at D. Note that
+during reset with D high, CLR and DMP are both high while CLK is low; the loop is
+not running then, and it cannot happen after RST_N is released.
+
+## Testbenches
+
+| Bench | Deck | What it does | Figures |
+|---|---|---|---|
+| loop_fast | bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac |
+| loop_slow | bench/loop_slow.sp | the same at 8 MHz, RATE low, a quarter of the bias | the same |
+| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter with a comparator input pattern of alternating decisions and runs; charge per cycle from the port currents | charge_err_pct (worse path), charge1/2_err_pct, signed rise and fall charges, skew |
+| stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
+| noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2 | vn_fast_uv, vn_slow_uv (estimates) |
+
+In every loop and core deck the delay line is sixteen kit inverters loaded by
+capacitors. The deck runs two short transients at two loads, puts the load on the
+straight line through them for the wanted delay (alterparam and reset), and then
+reports the delay it reached as eld_frac, measured from the rising CLK edge to the
+DAC gate drive.
+
+The charge measurement is Python (python/ctdsm_meas/charge.py), with tests in
+tests/test_charge.py. It integrates the differential current of the DAC port and the
+compensation port over each cycle between rising CLK edges, and compares it with the
+DAC's own steady current times the period. It reports the worst cycle and, apart,
+the mean signed charge of rising and falling changes, because a difference between
+them adds a charge proportional to the density of changes, which is an even-order
+distortion that the charge row alone cannot see.
+
+The stability bench cannot hold the real dump switches closed in an AC analysis,
+since their controls come from latches, so it stands in 200 ohm kit resistors for
+them. Its common-mode phase margin is taken from the closed-loop common-mode response
+rather than from a break inside the op-amp; against a break at the CMFB output it
+read between 1.5 degrees optimistic (ff) and 2.7 degrees pessimistic (ss).
+
+The ideal loop used to choose the coefficients is tools/ideal_loop.py, which is a
+design aid and not the model.
