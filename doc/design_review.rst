@@ -67,8 +67,8 @@ from the second review.
      - The integrator swings failed +-0.6 V at the fast corner (0.83 V and
        0.85 V at 0.25 FS DC with the first scaling).
      - serious
-     - State scaling near 0.14 and 0.07 with C1 = 12 pF; about 0.37 V and
-       0.35 V at 0.25 FS DC in the ideal loop at the low-RC extreme.
+     - State scaling near 0.14 and 0.037 with C1 = 12 pF and C2 = 6 pF; about
+       0.37 V and 0.17 V at 0.25 FS DC in the ideal loop at the low-RC extreme.
      - loop_fast int1_swing and int2_swing at every corner
    * - 8
      - With every integrator gain at 1.31 times nominal (the fast corner's RC

@@ -7,7 +7,7 @@ a 125 kHz channel, both at an oversampling ratio of 32, with a full scale of +-1
 differential. Its quantizer and DAC delay is half a clock period, and ELD tracking
 compensation puts back the feedback charge that the late DAC edge loses.
 
-## How it works
+## Block diagram
 
 ```
           R_IN           C1                R_12          C2
@@ -21,6 +21,41 @@ compensation puts back the feedback charge that the late DAC edge loses.
   ccnet: C_C1, R_C1 -+                 C_C2, R_C2 ----+         D --> rdac, control generator (clg)
                                                                 clg --> ccsw: charge, dump, clear
 ```
+
+## Results
+
+All figures are from the schematic with estimated wire loads, from one run of
+`.ci/run` (signoff run signoff/ctdsm.toml) on commit 9b5075f. Corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+The noise figures are estimates from .noise at 85 C.
+
+| Row | Limit | tt | ss | ff | Met |
+|---|---|---|---|---|---|
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.258 | 0.242 | yes |
+| eld_frac (loop_fast), our own goal | 0.48 to 0.52 | 0.494 | 0.497 | 0.503 | yes |
+| int1_peak | 0.6 V | 0.343 | 0.268 | 0.493 | yes |
+| int2_peak | 0.6 V | 0.154 | 0.108 | 0.233 | yes |
+| slow_mean | 0.22 to 0.28 FS | 0.250 | | | yes |
+| power_fast | 6 mW | 3.08 | | | yes |
+| power_slow | 1.6 mW | 0.79 | | | yes |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 6.26 | 4.11 | 8.47 | no |
+| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 9.43 | | | no |
+| charge_error_eld60 (stretch) | 5 % | 6.13 | 9.53 | 5.68 | no |
+| noise_fast | 50 uV | 49.6 | 54.6 | 41.8 | no (ss) |
+| noise_slow | 50 uV | 47.3 | 52.0 | 46.0 | no (ss) |
+| pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | yes |
+| ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | yes |
+| pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | yes |
+| pm_int2 (worse mode) | 55 deg | 80.1 | 82.7 | 79.1 | yes |
+| pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | yes |
+| sndr_fast, sndr_slow, model_gap | | | | | model not built |
+| logic_bench, logic_reset | | | | | logic bench not built |
+
+The signed charge of rising and falling changes differs by a skew
+(charge_skew_pct) of up to 1.0 % at tt and 3.2 % in the mismatch samples, against
+our own goal of 0.25 %. loop_fast took 11 minutes of CPU at tt.
+
+## How it works
 
 Two fully differential active-RC integrators form a CIFB loop. The NRZ resistor DAC
 feeds the decision back into both virtual grounds, and a resistive T from the second
@@ -41,9 +76,9 @@ the lost area (no extra charge on path 2).
 | Coefficient | Ideal | Realised by (fast mode, per side) |
 |---|---|---|
 | a1, outer feedback | 1 | R_IN = R_D1 = 25 k, C1 = 12 pF |
-| a2, inner feedback | 1.5 | R_D2 = 125 k, C2 = 3 pF |
+| a2, inner feedback | 1.5 | R_D2 = 125 k, C2 = 6 pF |
 | c1, interstage | 1 | R_12 = 26.04 k |
-| g, resonator | 0.0032 | T network, 579 k effective |
+| g, resonator | 0.0032 | T network (40 k, 161.6 k to VCM, 200 k), 289.5 k effective |
 | RC products | | 33 % above the ideal coefficients |
 
 Every bank switches by four with RATE, so each RC product times the clock rate is
@@ -130,3 +165,26 @@ read between 1.5 degrees optimistic (ff) and 2.7 degrees pessimistic (ss).
 
 The ideal loop used to choose the coefficients is tools/ideal_loop.py, which is a
 design aid and not the model.
+
+## Running it
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command, which runs every bench at every corner and holds each figure to the specification's limits |
+| ngspice 45 | every simulation |
+| sky130A under `$PDK_ROOT` | device models and the sky130_fd_sc_hd cells |
+| Python 3 with numpy, scipy and pytest | the charge and SNDR measurements and their tests (`pip install -r requirements.txt`) |
+
+Two commands cover normal use:
+
+- `make sim` runs loop_fast at the typical corner and prints its figures.
+- `make check` runs the Python tests and then `signoff run signoff/ctdsm.toml`.
+
+The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with
+its measured figure and the reason; that list is printed by CI and is the one
+place where an unmet limit or a part not built yet is written down. CI
+(`.ci/run`) installs the Python packages, runs `make check`, prints
+signoff/pending and fails on SIGNOFF FAIL.

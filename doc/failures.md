@@ -11,8 +11,9 @@ limit of 5 % on the feedback charge per cycle. Epsilon is now zero, so both path
 put back exactly the lost area. Without the extra charge the ideal loop loses about
 2 dB at the low-RC extreme, where the integrators run fast. The nominal RC products
 were therefore moved from 15 % to 33 % above the ideal coefficients
-(R_12 = 26.04 k, R_G = 579 k effective, C2 = 3 pF). `python3 tools/ideal_loop.py`
-gives the figures below for both choices.
+(R_12 = 26.04 k, R_G = 579 k effective, C2 = 3 pF at that step; C2 and R_G
+changed again below). `python3 tools/ideal_loop.py` gave the figures below for
+both choices with those values.
 
 ## Rate switch resistance at ss
 
@@ -57,3 +58,32 @@ C_C1 fell together during the window: the PMOS source delivered only part of
 its current. Its mirror had about 50 pF of gate area (L = 8 um units), which
 the 20 uA reference charges in about 2 us, longer than the settling time of the
 testbench.
+
+A first fix added a copy of the DAC's gate driver in front of the control
+generator, so that the window closes at the DAC edge rather than at D (the
+driver takes about 0.55 ns at tt), and cut the PMOS mirror units from 32/8 to
+8/2. The same run then gave 96.6 % and 96.0 % on path 1 at delay 0.5 and a
+worst cycle of 5.1 %, and the slow mode within 1.5 % on path 1.
+
+## Path 2 follows the virtual ground of integrator 2
+
+After that fix path 2 still missed by 7 to 9 % in the core bench at tt. Its DAC
+current moved by up to 6 % between cycles with the same decision. The virtual
+ground of integrator 2 moved by up to 20 mV differential, because opamp2's loop
+(about 40 MHz) cannot follow an output that steps about 0.1 V a cycle, and the
+0.5 V across R_D2 follows it. C2 is now 6 pF, which halves the second state and
+its steps, and R_G is 289.5 k effective to keep the coefficients. The worst path 2
+cycle at tt fell to 4.1 to 6.4 % in fast mode and 4.3 to 5.5 % in slow mode
+(signoff sim core, tt, no mismatch). The noise estimate at tt rose from 47.5 uV
+to 50.0 uV with the first resonator T for the new R_G (125 k, 390 k to VCM,
+125 k), and to 49.6 uV with 40 k, 161.6 k to VCM and 200 k, which is what the
+design now has. The noise row has almost no margin left.
+
+## Delay line trim at ss
+
+The first trim used two loads at 0.8 and 1.2 of an estimate for tt. At ss the
+line is almost twice as slow, so the second point took longer than one period,
+the DAC edge was paired with the wrong clock edge, and the trim landed at 0.85
+of a period (core, ss, delay 0.5). The two points are now at 0.35 and 0.55 of
+the estimate, and a deck stops with an error if the second point comes within
+0.9 of a period.
