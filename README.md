@@ -53,7 +53,9 @@ The noise figures are estimates from .noise at 85 C.
 
 The signed charge of rising and falling changes differs by a skew
 (charge_skew_pct) of up to 1.0 % at tt and 3.2 % in the mismatch samples, against
-our own goal of 0.25 %. loop_fast took 11 minutes of CPU at tt.
+our own goal of 0.25 %. loop_fast took 11.1 CPU minutes at tt (signoff sim loop_fast
+--corner tt on a working copy just before commit 8e5f96e, with other runs sharing the
+machine).
 
 ## How it works
 
@@ -188,3 +190,18 @@ its measured figure and the reason; that list is printed by CI and is the one
 place where an unmet limit or a part not built yet is written down. CI
 (`.ci/run`) installs the Python packages, runs `make check`, prints
 signoff/pending and fails on SIGNOFF FAIL.
+
+`.ci/run` took 39.7 minutes of wall time on 8 cores (about 260 CPU minutes), on
+commit 9b5075f; the signoff spec check took 30 minutes of that and the planted
+fault 10. That is above the 30 minutes the project aims at. The core bench, which
+runs 37 times plus 18 times for the planted fault, is the place to save.
+
+## Open items
+
+signoff/pending is the list. In short: the charge rows (charge_error and
+charge_error_mismatch) miss 5 % at tt and ff, the noise estimate misses 50 uV at ss,
+our own charge-skew goal is missed, and the model, the agreement bench, the logic
+bench, the qcore layout and three of the four planted faults are not built yet. The
+one planted fault (tests/faults/half_charge_current.patch, path 1 charge current at
+IB3 instead of 2 IB3) moves charge_error from 1.1 to 8.5 % to 9.2 to 52.6 %, but
+signoff cannot count it as caught while the clean design misses the same row.
