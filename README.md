@@ -32,7 +32,7 @@ The noise figures are estimates from .noise at 85 C.
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
 | bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.258 | 0.242 | yes |
-| eld_frac (loop_fast), our own goal | 0.48 to 0.52 | 0.494 | 0.497 | 0.503 | yes |
+| eld_frac (loop_fast), read from the logs | 0.48 to 0.52 | 0.494 | 0.497 | 0.503 | yes |
 | int1_peak | 0.6 V | 0.343 | 0.268 | 0.493 | yes |
 | int2_peak | 0.6 V | 0.154 | 0.108 | 0.233 | yes |
 | slow_mean | 0.22 to 0.28 FS | 0.250 | | | yes |
@@ -53,7 +53,9 @@ The noise figures are estimates from .noise at 85 C.
 
 The signed charge of rising and falling changes differs by a skew
 (charge_skew_pct) of up to 1.0 % at tt and 3.2 % in the mismatch samples, against
-our own goal of 0.25 %. loop_fast took 11.1 CPU minutes at tt (signoff sim loop_fast
+our own bound of 0.25 %. Our goals on charge_skew_pct and eld_frac stay open:
+signoff's goals see only the figures of specification rows, so these bench figures
+are read from the run logs. loop_fast took 11.1 CPU minutes at tt (signoff sim loop_fast
 --corner tt on a working copy just before commit 8e5f96e, with other runs sharing the
 machine).
 
