@@ -193,7 +193,7 @@ place where an unmet limit or a part not built yet is written down. CI
 (`.ci/run`) installs the Python packages, runs `make check`, prints
 signoff/pending and fails on SIGNOFF FAIL.
 
-`.ci/run` took 39.7 minutes of wall time on 8 cores (about 260 CPU minutes), on
+`.ci/run` took 38.6 minutes of wall time on 8 cores on commit d3f55b6 (SIGNOFF OPEN), and 39.7 minutes (about 260 CPU minutes) on
 commit 9b5075f; the signoff spec check took 30 minutes of that and the planted
 fault 10. That is above the 30 minutes the project aims at. The core bench, which
 runs 37 times plus 18 times for the planted fault, is the place to save.
