@@ -1,13 +1,17 @@
 * Testbench supplies, references, bias, clock, reset and loop delay line
 .param tper={1/fclk} trst={8.8*tper} tramp={6*tper}
 
-* First delay line trim point. The line takes about 8.5 ps/fF a stage at tt and
+* Delay line trim points. The line takes about 8.5 ps/fF a stage at tt and
 * nearly twice that at ss, so 0.35 of the load that gives the target at tt (and
-* 0.55 of it for the second point) keeps both points well under one period,
-* where the trim can tell which clock edge a DAC edge belongs to.
+* 0.55 of it on the second line) keeps both lines well under one period, where
+* the trim can tell which clock edge a DAC edge belongs to.
 .param clguess={max((eld*tper - 1n)/(16*8.5e-12)*1e-15, 5e-15)}
 .param cl={0.35*clguess}
-.tran {tper/50} {16*tper}
+.tran {tper/50} {ncyc*tper}
+.csparam tper={tper} eld={eld} vdd={vdd} ncyc={ncyc} nmeas={nmeas} cla={cl}
+
+* The trapezoidal rule rings step by step on the port currents, gear does not.
+.option klu method=gear
 
 * supplies and references ramp together, so start-up is part of every run
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -59,17 +63,24 @@ XL16 l15 l16 vb dstage cl={cl}
 XDB1 l16 0 0 vb vb l17 sky130_fd_sc_hd__inv_2
 XDB2 l17 0 0 vb vb d sky130_fd_sc_hd__inv_2
 
+* Second line at 1.57 times the load, for the slope of the trim. It drives
+* nothing but a copy of the first line's buffer.
+XM1 q m1 vb dstage cl={1.57*cl}
+XM2 m1 m2 vb dstage cl={1.57*cl}
+XM3 m2 m3 vb dstage cl={1.57*cl}
+XM4 m3 m4 vb dstage cl={1.57*cl}
+XM5 m4 m5 vb dstage cl={1.57*cl}
+XM6 m5 m6 vb dstage cl={1.57*cl}
+XM7 m6 m7 vb dstage cl={1.57*cl}
+XM8 m7 m8 vb dstage cl={1.57*cl}
+XM9 m8 m9 vb dstage cl={1.57*cl}
+XM10 m9 m10 vb dstage cl={1.57*cl}
+XM11 m10 m11 vb dstage cl={1.57*cl}
+XM12 m11 m12 vb dstage cl={1.57*cl}
+XM13 m12 m13 vb dstage cl={1.57*cl}
+XM14 m13 m14 vb dstage cl={1.57*cl}
+XM15 m14 m15 vb dstage cl={1.57*cl}
+XM16 m15 m16 vb dstage cl={1.57*cl}
+XMB1 m16 0 0 vb vb m17 sky130_fd_sc_hd__inv_2
 
-* row parameters as voltages, so that .control can read them
-Vpar_tper ptper 0 {tper}
-Vpar_eld peld 0 {eld}
-R_ptper ptper 0 1meg
-R_peld peld 0 1meg
-Vpar_vdd pvdd 0 {vdd}
-R_pvdd pvdd 0 1meg
-Vpar_ncyc pncyc 0 {ncyc}
-R_pncyc pncyc 0 1meg
-Vpar_nmeas pnmeas 0 {nmeas}
-R_pnmeas pnmeas 0 1meg
-Vpar_cl pcl 0 {cl}
-R_pcl pcl 0 1meg
+

@@ -1,6 +1,6 @@
 Compensation core: DAC, quantizer core and network on both real integrators
 .param rate=1 eld=0.5
-.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=33 nmeas=12
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=40 nmeas=19
 .include ../ip/ctdsm.spice
 .include common.inc
 
@@ -51,8 +51,14 @@ Vac1n cmp1n vg1n 0
 Vac2p cmp2p vg2p 0
 Vac2n cmp2n vg2n 0
 
+.save v(clk) v(d) v(xdac.dac_gate_p) v(l16) v(m16)
+.save i(vad1p) i(vad1n) i(vac1p) i(vac1n) i(vad2p) i(vad2n) i(vac2p) i(vac2n)
+* The pattern changes its decision in cycles 11 and 17, which the trims use.
 .control
 set dacedge = xdac.dac_gate_p
+set trimstop1 = 13
+set trimfrom2 = 17
+set trimstop2 = 18.9
 .endc
 .include trim.inc
 .control

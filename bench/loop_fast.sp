@@ -5,6 +5,9 @@ Whole modulator, fast mode, 0.25 FS DC, delay 0.5 period, 256 cycles after 32
 .include loop.inc
 .control
 set dacedge = xdut.xdac.dac_gate_p
+set trimstop1 = 16
+set trimfrom2 = 17
+set trimstop2 = 23
 .endc
 .include trim.inc
 .include loop_meas.inc

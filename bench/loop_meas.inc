@@ -6,7 +6,7 @@ let bsum = 0
 while k < 256
   let ts = tmeas0 + (k + 0.9)*tper
   meas tran qk find v(q) at=$&ts
-  let bsum = bsum + 2*qk/vdd0 - 1
+  let bsum = bsum + 2*qk/vdd - 1
   let k = k + 1
 end
 let bm = bsum/256
@@ -27,6 +27,6 @@ echo "int2_peak = $&p2"
 * power from VDDA and VDDD
 meas tran ia avg i(vdda) from=$&tmeas0 to=$&tfull
 meas tran id avg i(vddd) from=$&tmeas0 to=$&tfull
-let pmw = -(ia + id)*vdd0*1000
+let pmw = -(ia + id)*vdd*1000
 echo "power_mw = $&pmw"
 .endc

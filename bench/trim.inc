@@ -1,70 +1,103 @@
-* Delay line trim and the measured run. The deck sets dacedge, the net of the DAC edge.
+* Delay line trim and the measured run, in one transient. The deck sets dacedge,
+* the net of the DAC edge, and the cycles where each trim stops (trimstop1,
+* trimstop2) and where the second one looks for a DAC edge (trimfrom2). Each
+* trim needs a decision change between its start and its stop.
 .control
 set num_threads=1
-
-* first short run at the deck's load, second at 1.57 times it, then the load
-* on the straight line through them, since the line delay is affine in its load
-run
-let tp0 = v(ptper)[0]
-let eld0 = v(peld)[0]
-let vdd0 = v(pvdd)[0]
-let nc0 = v(pncyc)[0]
-let nm0 = v(pnmeas)[0]
-let cla0 = v(pcl)[0]
-setplot const
-let tper = tran1.tp0
-let eld = tran1.eld0
-let vdd0 = tran1.vdd0
-let vth = vdd0/2
+let vth = vdd/2
 let target = eld*tper
-let tstep = tper/50
-let tshort = 16*tper
-let tfull = tran1.nc0*tper
-let tmeas0 = tran1.nm0*tper
-let tfrom = 11*tper
-let cla = tran1.cla0
 let clb = 1.57*cla
-setplot tran1
-meas tran e1 when v($dacedge)=$&vth cross=1 td=$&tfrom
-let tb = e1 - tper
-meas tran c1 when v(clk)=$&vth rise=1 td=$&tb
-setplot const
-let dla = tran1.e1 - tran1.c1
+let tmeas0 = nmeas*tper
+let tfull = ncyc*tper
 
-alterparam cl = $&clb
-reset
-tran $&tstep $&tshort
+* first trim, from both lines' delays after cycle 11
+let tstop1 = $trimstop1*tper
+let tfrom = 11*tper
+stop when time > $&tstop1
+run
+let e1 = 0
+let c1 = 0
+let la = 0
+let lb = 0
 meas tran e1 when v($dacedge)=$&vth cross=1 td=$&tfrom
 let tb = e1 - tper
 meas tran c1 when v(clk)=$&vth rise=1 td=$&tb
-setplot const
-let dlb = tran2.e1 - tran2.c1
-if dlb > 0.9*tper
-  echo "error: the second trim point is too close to one period to pair its edges"
+meas tran la when v(l16)=$&vth cross=1 td=$&c1
+meas tran lb when v(m16)=$&vth cross=1 td=$&c1
+if e1 = 0 or c1 = 0 or la = 0 or lb = 0
+  echo "error: the first trim found no DAC edge or line edge before its stop"
   quit 1
 end
-let cltrim = cla + (target - dla)*(clb - cla)/(dlb - dla)
-let cltp = cltrim*1e12
-echo "cl_trim_pf = $&cltp"
+if lb - c1 > 0.9*tper
+  echo "error: the second trim line is too close to one period to pair its edges"
+  quit 1
+end
+let slope = (lb - la)/(clb - cla)
+let cltrim = cla + (target - (e1 - c1))/slope
 if cltrim < 0
   echo "error: the delay line cannot be made as short as the requested delay"
   quit 1
 end
+let k = 1
+while k < 17
+  set stage = "$&k"
+  set cap = c.xl{$stage}.cl
+  alter $cap = $&cltrim
+  let k = k + 1
+end
+delete all
 
-alterparam cl = $&cltrim
-reset
-tran $&tstep $&tfull
+* second trim, one Newton step on the first line alone
+let tstop2 = $trimstop2*tper
+let tfrom = $trimfrom2*tper
+stop when time > $&tstop2
+resume
+let e2 = 0
+let c2 = 0
+meas tran e2 when v($dacedge)=$&vth cross=1 td=$&tfrom
+let tb = e2 - tper
+meas tran c2 when v(clk)=$&vth rise=1 td=$&tb
+if e2 = 0 or c2 = 0
+  echo "error: the second trim found no DAC edge before its stop"
+  quit 1
+end
+let cltrim = cltrim + (target - (e2 - c2))/slope
+if cltrim < 0
+  echo "error: the delay line cannot be made as short as the requested delay"
+  quit 1
+end
+let cltp = cltrim*1e12
+echo "cl_trim_pf = $&cltp"
+let k = 1
+while k < 17
+  set stage = "$&k"
+  set cap = c.xl{$stage}.cl
+  alter $cap = $&cltrim
+  let k = k + 1
+end
+delete all
+resume
 
 * loop delay over four decision changes in the measured window
 let n = 1
 let dsum = 0
 while n < 5
+  let en = 0
+  let cn = 0
   meas tran en when v($dacedge)=$&vth cross=$&n td=$&tmeas0
   let tb = en - tper
   meas tran cn when v(clk)=$&vth rise=1 td=$&tb
+  if en = 0 or cn = 0
+    echo "error: fewer than four DAC edges in the measured window"
+    quit 1
+  end
   let dsum = dsum + en - cn
   let n = n + 1
 end
 let eldf = dsum/4/tper
 echo "eld_frac = $&eldf"
+if abs(eldf - eld) > 0.02
+  echo "error: the loop delay is off its target by more than 0.02 of a period"
+  quit 1
+end
 .endc

@@ -8,7 +8,7 @@ CURRENT = 20e-6
 POINTS = 400
 
 
-def synthetic(bits, delay=0.5, gain=1.0, extra=None, rise_gain=None):
+def synthetic(bits, delay=0.5, gain=1.0, extra=None, rise_gain=None, repeat_gain=None):
     """Clock, decision and port currents of an ideal DAC with tracking compensation.
 
     The DAC keeps the old decision for delay*PERIOD after each rising edge; the
@@ -27,6 +27,11 @@ def synthetic(bits, delay=0.5, gain=1.0, extra=None, rise_gain=None):
     scale = np.full(len(bits), gain)
     if rise_gain is not None:
         scale = np.where(np.array(bits) > 0, rise_gain, gain)
+    if repeat_gain is not None:
+        bits_array = np.array(bits)
+        changed = np.concatenate(([False], bits_array[1:] != bits_array[:-1]))
+        repeat = changed & np.concatenate(([False], changed[:-1]))
+        scale = np.where(repeat, repeat_gain, scale)
     comp = pulse * scale[cycle]
     if extra:
         for index, amount in extra.items():
@@ -48,40 +53,63 @@ BITS = [1, -1, 1, -1, -1, 1, -1, 1, 1, 1, 1, -1, -1, -1, -1, -1, -1, 1, 1, 1] * 
 
 
 def test_exact_compensation_gives_small_error():
-    figures = charge.core_figures(synthetic(BITS), skip=0)
+    figures = charge.core_figures(synthetic(BITS), start=0)
     assert figures["charge_err_pct"] < 0.5
     assert figures["i_dac1_ua"] == pytest.approx(20.0, rel=1e-3)
     assert figures["i_dac2_ua"] == pytest.approx(4.0, rel=1e-3)
 
 
 def test_double_compensation_is_caught():
-    figures = charge.core_figures(synthetic(BITS, gain=2.0), skip=0)
+    figures = charge.core_figures(synthetic(BITS, gain=2.0), start=0)
     assert figures["charge1_err_pct"] == pytest.approx(100.0, abs=1.0)
     assert figures["charge_err_pct"] > 5.0
 
 
 def test_error_follows_the_delay():
-    figures = charge.core_figures(synthetic(BITS, delay=0.3, gain=1.1), skip=0)
+    figures = charge.core_figures(synthetic(BITS, delay=0.3, gain=1.1), start=0)
     assert figures["charge1_err_pct"] == pytest.approx(0.1 * 2 * 0.3 * 100.0, abs=0.3)
 
 
 def test_sign_swapped_compensation_is_caught():
-    figures = charge.core_figures(synthetic(BITS, gain=-1.0), skip=0)
+    figures = charge.core_figures(synthetic(BITS, gain=-1.0), start=0)
     assert figures["charge1_err_pct"] == pytest.approx(200.0, abs=1.0)
 
 
 def test_worst_cycle_in_either_order():
-    early = charge.core_figures(synthetic(BITS, extra={5: 0.03, 30: -0.07}), skip=0)
-    late = charge.core_figures(synthetic(BITS, extra={5: -0.07, 30: 0.03}), skip=0)
+    early = charge.core_figures(synthetic(BITS, extra={5: 0.03, 30: -0.07}), start=0)
+    late = charge.core_figures(synthetic(BITS, extra={5: -0.07, 30: 0.03}), start=0)
     assert early["charge1_err_pct"] == pytest.approx(7.0, abs=0.2)
     assert late["charge1_err_pct"] == pytest.approx(7.0, abs=0.2)
 
 
 def test_rising_and_falling_charges_apart():
-    figures = charge.core_figures(synthetic(BITS, gain=1.0, rise_gain=1.02), skip=0)
+    figures = charge.core_figures(synthetic(BITS, gain=1.0, rise_gain=1.02), start=0)
     assert figures["charge1_rise_pct"] == pytest.approx(102.0, abs=0.2)
     assert figures["charge1_fall_pct"] == pytest.approx(-100.0, abs=0.2)
     assert figures["charge1_skew_pct"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_changes_after_changes_apart():
+    figures = charge.core_figures(synthetic(BITS, repeat_gain=0.97), start=0)
+    # an isolated change restores the whole area, a repeated one 97 % of it
+    lost = 2 * 0.5 * 0.03 * 100.0
+    assert figures["charge1_rise_single_pct"] == pytest.approx(100.0, abs=0.2)
+    assert figures["charge1_fall_single_pct"] == pytest.approx(-100.0, abs=0.2)
+    assert figures["charge1_rise_repeat_pct"] == pytest.approx(100.0 - lost, abs=0.2)
+    assert figures["charge1_fall_repeat_pct"] == pytest.approx(-100.0 + lost, abs=0.2)
+
+
+def test_whole_pattern_periods_only():
+    waves = synthetic(BITS + BITS[:7])
+    figures = charge.core_figures(waves, start=0, pattern=20)
+    assert figures["cycles"] == 40
+    with pytest.raises(charge.MeasurementError):
+        charge.core_figures(synthetic(BITS[:19]), start=0, pattern=20)
+
+
+def test_missing_kind_of_change_fails():
+    with pytest.raises(charge.MeasurementError, match="repeat"):
+        charge.core_figures(synthetic([1, 1, -1, -1, -1, 1, 1, 1] * 3), start=0)
 
 
 def write(path, waves, rows=None):
@@ -96,7 +124,7 @@ def write(path, waves, rows=None):
 def test_file_round_trip(tmp_path):
     path = tmp_path / "core.dat"
     write(path, synthetic(BITS))
-    assert charge.main(["--data", str(path), "--skip", "0"]) == 0
+    assert charge.main(["--data", str(path), "--start", "0"]) == 0
 
 
 def test_truncated_file_fails(tmp_path, capsys):
@@ -104,7 +132,7 @@ def test_truncated_file_fails(tmp_path, capsys):
     write(path, synthetic(BITS))
     text = path.read_text()
     path.write_text(text[: len(text) // 2 - 7])
-    assert charge.main(["--data", str(path), "--skip", "0"]) == 1
+    assert charge.main(["--data", str(path), "--start", "0"]) == 1
     assert "fields" in capsys.readouterr().err
 
 
@@ -114,7 +142,7 @@ def test_garbled_file_fails(tmp_path, capsys):
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert charge.main(["--data", str(path), "--skip", "0"]) == 1
+    assert charge.main(["--data", str(path), "--start", "0"]) == 1
     assert "not numeric" in capsys.readouterr().err
 
 
@@ -123,11 +151,11 @@ def test_missing_column_and_missing_file_fail(tmp_path, capsys):
     del waves["i(vac2n)"]
     path = tmp_path / "core.dat"
     write(path, waves)
-    assert charge.main(["--data", str(path), "--skip", "0"]) == 1
+    assert charge.main(["--data", str(path), "--start", "0"]) == 1
     assert "i(vac2n)" in capsys.readouterr().err
     assert charge.main(["--data", str(tmp_path / "none.dat")]) == 1
 
 
 def test_short_record_fails():
     with pytest.raises(charge.MeasurementError):
-        charge.core_figures(synthetic(BITS[:4]), skip=0)
+        charge.core_figures(synthetic(BITS[:4]), start=0)

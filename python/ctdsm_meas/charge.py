@@ -77,8 +77,9 @@ def decisions(time, volts, edges, threshold, late=0.9):
 def path_errors(charge, decision, period):
     """Per-cycle error of the charge against the ideal NRZ charge, in percent.
 
-    Returns a dict with the steady current, the error of each cycle and the
-    signed charge of rising and falling decisions.
+    Returns a dict with the steady current, the error of each cycle, the signed
+    charge of rising and falling decisions, and the same split by whether the
+    cycle before changed too ("repeat") or not ("single").
     """
     charge = np.asarray(charge, dtype=float)
     decision = np.asarray(decision)
@@ -94,21 +95,37 @@ def path_errors(charge, decision, period):
     steady = np.median(np.abs(charge[settled]) / period[settled])
     ideal = steady * period
     error = 100.0 * (charge - decision * ideal) / ideal
+    share = 100.0 * charge / ideal
     rise = change & (decision > 0)
     fall = change & (decision < 0)
     result = {
         "steady": steady,
         "error": error,
         "worst": float(np.max(np.abs(error[1:]))),
-        "rise": float(100.0 * np.mean(charge[rise] / ideal[rise])) if rise.any() else float("nan"),
-        "fall": float(100.0 * np.mean(charge[fall] / ideal[fall])) if fall.any() else float("nan"),
+        "rise": float(np.mean(share[rise])) if rise.any() else float("nan"),
+        "fall": float(np.mean(share[fall])) if fall.any() else float("nan"),
     }
     result["skew"] = (result["rise"] + result["fall"]) / 2
+
+    # the cycle before the first one is unknown, so it joins no class
+    after_change = np.concatenate(([False, False], change[1:-1]))
+    known = np.arange(len(charge)) >= 2
+    for direction, mask in (("rise", rise), ("fall", fall)):
+        for kind, before in (("single", ~after_change), ("repeat", after_change)):
+            chosen = mask & before & known
+            if not chosen.any():
+                raise MeasurementError(f"no {direction} change cycle of kind {kind}")
+            result[f"{direction}_{kind}"] = float(np.mean(share[chosen]))
     return result
 
 
-def core_figures(waves, skip):
-    """Figures of the core testbench from its wrdata columns."""
+def core_figures(waves, start, pattern=None):
+    """Figures of the core testbench from its wrdata columns.
+
+    The first cycle used starts at the clock edge nearest start periods from
+    time zero, since edges during the supply ramp may or may not be seen. With a
+    pattern length, only whole periods of the comparator pattern count.
+    """
     for name in COLUMNS + PATHS[1] + PATHS[2]:
         if name not in waves:
             raise MeasurementError(f"column {name} is missing")
@@ -118,9 +135,17 @@ def core_figures(waves, skip):
     if swing < 0.5:
         raise MeasurementError("the clock does not switch")
     threshold = np.min(clock) + swing / 2
-    edges = rising_edges(time, clock, threshold)[skip:]
+    edges = rising_edges(time, clock, threshold)
+    if len(edges) < 3:
+        raise MeasurementError(f"only {len(edges)} clock edges in the record")
+    edges = edges[edges > (start - 0.5) * np.median(np.diff(edges))]
     if len(edges) < 5:
-        raise MeasurementError(f"only {len(edges)} clock edges after skipping {skip}")
+        raise MeasurementError(f"only {len(edges)} clock edges after cycle {start}")
+    if pattern:
+        whole = (len(edges) - 1) // pattern * pattern
+        if whole == 0:
+            raise MeasurementError(f"fewer than {pattern} cycles after cycle {start}")
+        edges = edges[:whole + 1]
     period = np.diff(edges)
     decision = decisions(time, waves["v(d)"], edges, threshold)
     figures = {"cycles": len(period)}
@@ -131,6 +156,9 @@ def core_figures(waves, skip):
         figures[f"charge{number}_rise_pct"] = result["rise"]
         figures[f"charge{number}_fall_pct"] = result["fall"]
         figures[f"charge{number}_skew_pct"] = result["skew"]
+        for direction in ("rise", "fall"):
+            for kind in ("single", "repeat"):
+                figures[f"charge{number}_{direction}_{kind}_pct"] = result[f"{direction}_{kind}"]
         figures[f"i_dac{number}_ua"] = result["steady"] * 1e6
     figures["charge_err_pct"] = max(figures["charge1_err_pct"], figures["charge2_err_pct"])
     figures["charge_skew_pct"] = max(abs(figures["charge1_skew_pct"]), abs(figures["charge2_skew_pct"]))
@@ -140,11 +168,12 @@ def core_figures(waves, skip):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Charge per cycle of the core testbench")
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/core.dat)")
-    parser.add_argument("--skip", type=int, default=12, help="clock edges left out at the start")
+    parser.add_argument("--start", type=int, default=12, help="clock cycle of the first edge used")
+    parser.add_argument("--pattern", type=int, default=None, help="cycles in one period of the input pattern")
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core.dat")
     try:
-        figures = core_figures(read_wrdata(path), args.skip)
+        figures = core_figures(read_wrdata(path), args.start, args.pattern)
     except MeasurementError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
