@@ -1,7 +1,7 @@
 CONFIG := signoff/ctdsm.toml
 PYTHON ?= python3
 
-.PHONY: all sim test check lock clean
+.PHONY: all sim test check lock crossings convergence clean
 
 all: test
 
@@ -13,6 +13,38 @@ test:
 
 check: test
 	signoff run $(CONFIG)
+
+# Each block's shortest benches at corners crossed from the specification's
+# ranges, outside CI. Logs land in build/crossings/.
+CROSSINGS := ff_lowv_hot tt_rc_high tt_rc_low ss_rc_low ff_rc_high
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for rate in 1 0; do \
+	    signoff sim bench/crossings.toml core --corner $$corner --samples 0 \
+	      --at eld=0.5 --at rate=$$rate -j 1 | tee build/crossings/core_$${corner}_rate$$rate.log; \
+	  done; \
+	  signoff sim bench/crossings.toml stab --corner $$corner | tee build/crossings/stab_$$corner.log; \
+	  signoff sim bench/crossings.toml noise --corner $$corner | tee build/crossings/noise_$$corner.log; \
+	done
+
+# One core point again with half the time step and reltol 1e-4. Its
+# charge_err_pct must stay within 0.2 % of the normal run's.
+CONVERGENCE := build/convergence
+
+convergence:
+	signoff sim $(CONFIG) core --corner tt --samples 0 --at eld=0.5 --at rate=1 -j 1
+	rm -rf $(CONVERGENCE) && mkdir -p $(CONVERGENCE)
+	cp build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/core.dat $(CONVERGENCE)/normal.dat
+	cp build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/cells.spice $(CONVERGENCE)/
+	cp build/signoff/ctdsm.sim.core/spice/.spiceinit $(CONVERGENCE)/
+	sed -e 's/reltol=1e-3/reltol=1e-4/' -e 's|^\.tran {tper/50}|.tran {tper/100}|' \
+	  build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/run.sp > $(CONVERGENCE)/run.sp
+	grep -q 'reltol=1e-4' $(CONVERGENCE)/run.sp && grep -q '^\.tran {tper/100}' $(CONVERGENCE)/run.sp
+	cd $(CONVERGENCE) && ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat --start 14 --pattern 12 | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat --start 14 --pattern 12 | grep err_pct
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

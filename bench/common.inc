@@ -1,5 +1,5 @@
 * Testbench supplies, references, bias, clock, reset and loop delay line
-.param tper={1/fclk} trst={8.8*tper} tramp={6*tper}
+.param tper={1/fclk} trst={(nramp + 2.8)*tper} tramp={nramp*tper}
 
 * Delay line trim points. The line takes about 8.5 ps/fF a stage at tt and
 * nearly twice that at ss, so 0.35 of the load that gives the target at tt (and
@@ -10,8 +10,7 @@
 .tran {tper/50} {ncyc*tper}
 .csparam tper={tper} eld={eld} vdd={vdd} ncyc={ncyc} nmeas={nmeas} cla={cl}
 
-* The trapezoidal rule rings step by step on the port currents, gear does not.
-.option klu method=gear
+.option klu
 
 * supplies and references ramp together, so start-up is part of every run
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})

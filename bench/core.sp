@@ -1,34 +1,40 @@
 Compensation core: DAC, quantizer core and network on both real integrators
 .param rate=1 eld=0.5
-.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=40 nmeas=19
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=26.5 nmeas=14 nramp=4
 .include ../ip/ctdsm.spice
 .include common.inc
 
-* comparator input pattern, 50 mV differential through 1 k: alternating
-* decisions, then runs of four and six equal ones, repeating every 20 cycles
+* The trapezoidal rule rings step by step on the port currents, gear does not.
+.option method=gear
+
+* comparator input pattern, 50 mV differential through 1 k, repeating every
+* 12 cycles: each kind of change (rising or falling, after a change or not) once,
+* and runs of equal decisions for the DAC's steady current
 Vcp cp0 vcm pwl(
-+ 0 0.025 {0.7*tper} 0.025 {0.7*tper+100p} -0.025 {1.7*tper} -0.025 {1.7*tper+100p} 0.025
-+ {2.7*tper} 0.025 {2.7*tper+100p} -0.025 {3.7*tper} -0.025 {3.7*tper+100p} -0.025
-+ {4.7*tper} -0.025 {4.7*tper+100p} 0.025 {5.7*tper} 0.025 {5.7*tper+100p} -0.025
-+ {6.7*tper} -0.025 {6.7*tper+100p} 0.025 {7.7*tper} 0.025 {7.7*tper+100p} 0.025
-+ {8.7*tper} 0.025 {8.7*tper+100p} 0.025 {9.7*tper} 0.025 {9.7*tper+100p} 0.025
-+ {10.7*tper} 0.025 {10.7*tper+100p} -0.025 {11.7*tper} -0.025 {11.7*tper+100p} -0.025
-+ {12.7*tper} -0.025 {12.7*tper+100p} -0.025 {13.7*tper} -0.025 {13.7*tper+100p} -0.025
-+ {14.7*tper} -0.025 {14.7*tper+100p} -0.025 {15.7*tper} -0.025 {15.7*tper+100p} -0.025
-+ {16.7*tper} -0.025 {16.7*tper+100p} 0.025 {17.7*tper} 0.025 {17.7*tper+100p} 0.025
-+ {18.7*tper} 0.025 {18.7*tper+100p} 0.025 {20*tper} 0.025) r=0
++ 0 0.025 {0.7*tper} 0.025 {0.7*tper+100p} -0.025
++ {1.7*tper} -0.025 {1.7*tper+100p} 0.025
++ {2.7*tper} 0.025 {2.7*tper+100p} -0.025
++ {3.7*tper} -0.025 {3.7*tper+100p} -0.025
++ {4.7*tper} -0.025 {4.7*tper+100p} -0.025
++ {5.7*tper} -0.025 {5.7*tper+100p} -0.025
++ {6.7*tper} -0.025 {6.7*tper+100p} 0.025
++ {7.7*tper} 0.025 {7.7*tper+100p} 0.025
++ {8.7*tper} 0.025 {8.7*tper+100p} 0.025
++ {9.7*tper} 0.025 {9.7*tper+100p} 0.025
++ {10.7*tper} 0.025 {10.7*tper+100p} 0.025 {12*tper} 0.025) r=0
 Rcp cp0 cinp 1k
 Vcn cn0 vcm pwl(
-+ 0 -0.025 {0.7*tper} -0.025 {0.7*tper+100p} 0.025 {1.7*tper} 0.025 {1.7*tper+100p} -0.025
-+ {2.7*tper} -0.025 {2.7*tper+100p} 0.025 {3.7*tper} 0.025 {3.7*tper+100p} 0.025
-+ {4.7*tper} 0.025 {4.7*tper+100p} -0.025 {5.7*tper} -0.025 {5.7*tper+100p} 0.025
-+ {6.7*tper} 0.025 {6.7*tper+100p} -0.025 {7.7*tper} -0.025 {7.7*tper+100p} -0.025
-+ {8.7*tper} -0.025 {8.7*tper+100p} -0.025 {9.7*tper} -0.025 {9.7*tper+100p} -0.025
-+ {10.7*tper} -0.025 {10.7*tper+100p} 0.025 {11.7*tper} 0.025 {11.7*tper+100p} 0.025
-+ {12.7*tper} 0.025 {12.7*tper+100p} 0.025 {13.7*tper} 0.025 {13.7*tper+100p} 0.025
-+ {14.7*tper} 0.025 {14.7*tper+100p} 0.025 {15.7*tper} 0.025 {15.7*tper+100p} 0.025
-+ {16.7*tper} 0.025 {16.7*tper+100p} -0.025 {17.7*tper} -0.025 {17.7*tper+100p} -0.025
-+ {18.7*tper} -0.025 {18.7*tper+100p} -0.025 {20*tper} -0.025) r=0
++ 0 -0.025 {0.7*tper} -0.025 {0.7*tper+100p} 0.025
++ {1.7*tper} 0.025 {1.7*tper+100p} -0.025
++ {2.7*tper} -0.025 {2.7*tper+100p} 0.025
++ {3.7*tper} 0.025 {3.7*tper+100p} 0.025
++ {4.7*tper} 0.025 {4.7*tper+100p} 0.025
++ {5.7*tper} 0.025 {5.7*tper+100p} 0.025
++ {6.7*tper} 0.025 {6.7*tper+100p} -0.025
++ {7.7*tper} -0.025 {7.7*tper+100p} -0.025
++ {8.7*tper} -0.025 {8.7*tper+100p} -0.025
++ {9.7*tper} -0.025 {9.7*tper+100p} -0.025
++ {10.7*tper} -0.025 {10.7*tper+100p} -0.025 {12*tper} -0.025) r=0
 Rcn cn0 cinn 1k
 
 * modulator input at rest
@@ -53,12 +59,13 @@ Vac2n cmp2n vg2n 0
 
 .save v(clk) v(d) v(xdac.dac_gate_p) v(l16) v(m16)
 .save i(vad1p) i(vad1n) i(vac1p) i(vac1n) i(vad2p) i(vad2n) i(vac2p) i(vac2n)
-* The pattern changes its decision in cycles 11 and 17, which the trims use.
+* The pattern changes its decision in cycles 7 and 13, which the trims use.
 .control
 set dacedge = xdac.dac_gate_p
-set trimstop1 = 13
-set trimfrom2 = 17
-set trimstop2 = 18.9
+set trimfrom1 = 7
+set trimstop1 = 8.9
+set trimfrom2 = 13
+set trimstop2 = 13.9
 .endc
 .include trim.inc
 .control

@@ -1,7 +1,7 @@
 * Delay line trim and the measured run, in one transient. The deck sets dacedge,
-* the net of the DAC edge, and the cycles where each trim stops (trimstop1,
-* trimstop2) and where the second one looks for a DAC edge (trimfrom2). Each
-* trim needs a decision change between its start and its stop.
+* the net of the DAC edge, and for each trim the cycle from which it looks for
+* a DAC edge and the cycle where it stops (trimfrom1, trimstop1, trimfrom2,
+* trimstop2). Each trim needs a decision change in between.
 .control
 set num_threads=1
 let vth = vdd/2
@@ -10,9 +10,9 @@ let clb = 1.57*cla
 let tmeas0 = nmeas*tper
 let tfull = ncyc*tper
 
-* first trim, from both lines' delays after cycle 11
+* first trim, from both lines' delays
 let tstop1 = $trimstop1*tper
-let tfrom = 11*tper
+let tfrom = $trimfrom1*tper
 stop when time > $&tstop1
 run
 let e1 = 0

@@ -107,6 +107,15 @@ def test_whole_pattern_periods_only():
         charge.core_figures(synthetic(BITS[:19]), start=0, pattern=20)
 
 
+def test_cycles_before_the_window_set_the_kind_of_change():
+    # the window's only rise after a change is its first cycle
+    pattern = [1, -1, 1, -1, -1, -1, -1, 1, 1, 1, 1, 1]
+    figures = charge.core_figures(synthetic(pattern * 3, repeat_gain=0.97), start=14, pattern=12)
+    assert figures["cycles"] == 12
+    assert figures["charge1_rise_repeat_pct"] == pytest.approx(97.0, abs=0.2)
+    assert figures["charge1_rise_single_pct"] == pytest.approx(100.0, abs=0.2)
+
+
 def test_missing_kind_of_change_fails():
     with pytest.raises(charge.MeasurementError, match="repeat"):
         charge.core_figures(synthetic([1, 1, -1, -1, -1, 1, 1, 1] * 3), start=0)

@@ -74,12 +74,13 @@ def decisions(time, volts, edges, threshold, late=0.9):
     return np.where(np.interp(sample, time, volts) >= threshold, 1, -1)
 
 
-def path_errors(charge, decision, period):
+def path_errors(charge, decision, period, history=0):
     """Per-cycle error of the charge against the ideal NRZ charge, in percent.
 
     Returns a dict with the steady current, the error of each cycle, the signed
     charge of rising and falling decisions, and the same split by whether the
-    cycle before changed too ("repeat") or not ("single").
+    cycle before changed too ("repeat") or not ("single"). The first history
+    cycles only tell whether the cycles after them changed.
     """
     charge = np.asarray(charge, dtype=float)
     decision = np.asarray(decision)
@@ -88,6 +89,9 @@ def path_errors(charge, decision, period):
     change = np.concatenate(([False], decision[1:] != decision[:-1]))
     settled = ~change & np.concatenate(([False], ~change[:-1]))
     settled[0] = False
+    counted = np.arange(len(charge)) >= history
+    change &= counted
+    settled &= counted
     if not settled.any():
         raise MeasurementError("no cycle with a steady decision, so no steady DAC current")
     if not change[1:].any():
@@ -101,14 +105,15 @@ def path_errors(charge, decision, period):
     result = {
         "steady": steady,
         "error": error,
-        "worst": float(np.max(np.abs(error[1:]))),
+        "worst": float(np.max(np.abs(error[max(history, 1):]))),
         "rise": float(np.mean(share[rise])) if rise.any() else float("nan"),
         "fall": float(np.mean(share[fall])) if fall.any() else float("nan"),
     }
     result["skew"] = (result["rise"] + result["fall"]) / 2
 
-    # the cycle before the first one is unknown, so it joins no class
-    after_change = np.concatenate(([False, False], change[1:-1]))
+    # a cycle joins a class only where the two decisions before it are known
+    changed = np.concatenate(([False], decision[1:] != decision[:-1]))
+    after_change = np.concatenate(([False], changed[:-1]))
     known = np.arange(len(charge)) >= 2
     for direction, mask in (("rise", rise), ("fall", fall)):
         for kind, before in (("single", ~after_change), ("repeat", after_change)):
@@ -138,20 +143,22 @@ def core_figures(waves, start, pattern=None):
     edges = rising_edges(time, clock, threshold)
     if len(edges) < 3:
         raise MeasurementError(f"only {len(edges)} clock edges in the record")
-    edges = edges[edges > (start - 0.5) * np.median(np.diff(edges))]
-    if len(edges) < 5:
-        raise MeasurementError(f"only {len(edges)} clock edges after cycle {start}")
+    first = int(np.count_nonzero(edges <= (start - 0.5) * np.median(np.diff(edges))))
+    history = min(first, 2)
+    edges = edges[first - history:]
+    if len(edges) - history < 5:
+        raise MeasurementError(f"only {len(edges) - history} clock edges after cycle {start}")
     if pattern:
-        whole = (len(edges) - 1) // pattern * pattern
+        whole = (len(edges) - history - 1) // pattern * pattern
         if whole == 0:
             raise MeasurementError(f"fewer than {pattern} cycles after cycle {start}")
-        edges = edges[:whole + 1]
+        edges = edges[:history + whole + 1]
     period = np.diff(edges)
     decision = decisions(time, waves["v(d)"], edges, threshold)
-    figures = {"cycles": len(period)}
+    figures = {"cycles": len(period) - history}
     for number, (dac_p, dac_n, comp_p, comp_n) in PATHS.items():
         current = (waves[dac_n] + waves[comp_n] - waves[dac_p] - waves[comp_p]) / 2
-        result = path_errors(interval_integrals(time, current, edges), decision, period)
+        result = path_errors(interval_integrals(time, current, edges), decision, period, history)
         figures[f"charge{number}_err_pct"] = result["worst"]
         figures[f"charge{number}_rise_pct"] = result["rise"]
         figures[f"charge{number}_fall_pct"] = result["fall"]
