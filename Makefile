@@ -39,12 +39,12 @@ convergence:
 	cp build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/core.dat $(CONVERGENCE)/normal.dat
 	cp build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/cells.spice $(CONVERGENCE)/
 	cp build/signoff/ctdsm.sim.core/spice/.spiceinit $(CONVERGENCE)/
-	sed -e 's/reltol=1e-3/reltol=1e-4/' -e 's|^\.tran {tper/50}|.tran {tper/100}|' \
+	sed -e 's/reltol=1e-3/reltol=1e-4/' -e 's/ steps=25/ steps=50/' \
 	  build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/run.sp > $(CONVERGENCE)/run.sp
-	grep -q 'reltol=1e-4' $(CONVERGENCE)/run.sp && grep -q '^\.tran {tper/100}' $(CONVERGENCE)/run.sp
+	grep -q 'reltol=1e-4' $(CONVERGENCE)/run.sp && grep -q ' steps=50' $(CONVERGENCE)/run.sp
 	cd $(CONVERGENCE) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat --start 14 --pattern 12 | grep err_pct
-	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat --start 14 --pattern 12 | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat --start 15 --pattern 12 | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat --start 15 --pattern 12 | grep err_pct
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -5,9 +5,9 @@
 * nearly twice that at ss, so 0.35 of the load that gives the target at tt (and
 * 0.55 of it on the second line) keeps both lines well under one period, where
 * the trim can tell which clock edge a DAC edge belongs to.
-.param clguess={max((eld*tper - 1n)/(16*8.5e-12)*1e-15, 5e-15)}
+.param clguess={max((eld*tper - 1n)/(8*8.5e-12)*1e-15, 5e-15)}
 .param cl={0.35*clguess}
-.tran {tper/50} {ncyc*tper}
+.tran {tper/steps} {ncyc*tper}
 .csparam tper={tper} eld={eld} vdd={vdd} ncyc={ncyc} nmeas={nmeas} cla={cl}
 
 .option klu
@@ -38,7 +38,8 @@ XRSB rs0 0 0 vb vb rst_n sky130_fd_sc_hd__buf_2
 Vrate rt0 0 pwl(0 0 {tramp} {rate*vdd})
 XRTB rt0 0 0 vb vb rate sky130_fd_sc_hd__buf_2
 
-* loop delay line, sixteen kit inverters with trimmed loads
+* Loop delay line, eight kit inverters with trimmed loads. Few slow stages need
+* fewer timepoints than many fast ones.
 .subckt dstage a y vb cl=300f
 XI a 0 0 vb vb y sky130_fd_sc_hd__inv_1
 CL y 0 {cl}
@@ -51,16 +52,8 @@ XL5 l4 l5 vb dstage cl={cl}
 XL6 l5 l6 vb dstage cl={cl}
 XL7 l6 l7 vb dstage cl={cl}
 XL8 l7 l8 vb dstage cl={cl}
-XL9 l8 l9 vb dstage cl={cl}
-XL10 l9 l10 vb dstage cl={cl}
-XL11 l10 l11 vb dstage cl={cl}
-XL12 l11 l12 vb dstage cl={cl}
-XL13 l12 l13 vb dstage cl={cl}
-XL14 l13 l14 vb dstage cl={cl}
-XL15 l14 l15 vb dstage cl={cl}
-XL16 l15 l16 vb dstage cl={cl}
-XDB1 l16 0 0 vb vb l17 sky130_fd_sc_hd__inv_2
-XDB2 l17 0 0 vb vb d sky130_fd_sc_hd__inv_2
+XDB1 l8 0 0 vb vb l9 sky130_fd_sc_hd__inv_2
+XDB2 l9 0 0 vb vb d sky130_fd_sc_hd__inv_2
 
 * Second line at 1.57 times the load, for the slope of the trim. It drives
 * nothing but a copy of the first line's buffer.
@@ -72,14 +65,6 @@ XM5 m4 m5 vb dstage cl={1.57*cl}
 XM6 m5 m6 vb dstage cl={1.57*cl}
 XM7 m6 m7 vb dstage cl={1.57*cl}
 XM8 m7 m8 vb dstage cl={1.57*cl}
-XM9 m8 m9 vb dstage cl={1.57*cl}
-XM10 m9 m10 vb dstage cl={1.57*cl}
-XM11 m10 m11 vb dstage cl={1.57*cl}
-XM12 m11 m12 vb dstage cl={1.57*cl}
-XM13 m12 m13 vb dstage cl={1.57*cl}
-XM14 m13 m14 vb dstage cl={1.57*cl}
-XM15 m14 m15 vb dstage cl={1.57*cl}
-XM16 m15 m16 vb dstage cl={1.57*cl}
-XMB1 m16 0 0 vb vb m17 sky130_fd_sc_hd__inv_2
+XMB1 m8 0 0 vb vb m9 sky130_fd_sc_hd__inv_2
 
 

@@ -1,6 +1,6 @@
 Compensation core: DAC, quantizer core and network on both real integrators
 .param rate=1 eld=0.5
-.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=26.5 nmeas=14 nramp=4
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=27.5 nmeas=15 nramp=4 steps=25
 .include ../ip/ctdsm.spice
 .include common.inc
 
@@ -57,21 +57,38 @@ Vac1n cmp1n vg1n 0
 Vac2p cmp2p vg2p 0
 Vac2n cmp2n vg2n 0
 
-.save v(clk) v(d) v(xdac.dac_gate_p) v(l16) v(m16)
-.save i(vad1p) i(vad1n) i(vac1p) i(vac1n) i(vad2p) i(vad2n) i(vac2p) i(vac2n)
-* The pattern changes its decision in cycles 7 and 13, which the trims use.
+* Charge meters, one volt a picocoulomb. Each integrates the DAC and
+* compensation currents of one side with the simulator's own method.
+Fq1pd 0 q1p Vad1p 1
+Fq1pc 0 q1p Vac1p 1
+Cq1p q1p 0 1p
+Fq1nd 0 q1n Vad1n 1
+Fq1nc 0 q1n Vac1n 1
+Cq1n q1n 0 1p
+Fq2pd 0 q2p Vad2p 1
+Fq2pc 0 q2p Vac2p 1
+Cq2p q2p 0 1p
+Fq2nd 0 q2n Vad2n 1
+Fq2nc 0 q2n Vac2n 1
+Cq2n q2n 0 1p
+.ic v(q1p)=0 v(q1n)=0 v(q2p)=0 v(q2n)=0
+
+.save v(clk) v(d) v(xdac.dac_gate_p) v(l8) v(m8) v(q1p) v(q1n) v(q2p) v(q2n)
+* The pattern changes its decision in cycles 7, 13 and 14, which the trims use.
 .control
 set dacedge = xdac.dac_gate_p
 set trimfrom1 = 7
 set trimstop1 = 8.9
 set trimfrom2 = 13
 set trimstop2 = 13.9
+set trimfrom3 = 14
+set trimstop3 = 14.9
 .endc
 .include trim.inc
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata core.dat v(clk) v(d) i(vad1p) i(vad1n) i(vac1p) i(vac1n) i(vad2p) i(vad2n) i(vac2p) i(vac2n)
+wrdata core.dat v(clk) v(d) v(q1p) v(q1n) v(q2p) v(q2n)
 .endc
 .end

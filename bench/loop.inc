@@ -7,5 +7,5 @@ Rin in0 inn 100
 
 XDUT inp inn vrefp vrefn vcm ib1 ib2 ib3 clk rate rst_n q d vdda 0 vddd 0 ctdsm
 
-.save v(clk) v(q) v(xdut.xdac.dac_gate_p) v(l16) v(m16)
+.save v(clk) v(q) v(xdut.xdac.dac_gate_p) v(l8) v(m8)
 .save v(xdut.outp1) v(xdut.outn1) v(xdut.outp2) v(xdut.outn2) i(vdda) i(vddd)

@@ -1,7 +1,7 @@
 * Delay line trim and the measured run, in one transient. The deck sets dacedge,
-* the net of the DAC edge, and for each trim the cycle from which it looks for
-* a DAC edge and the cycle where it stops (trimfrom1, trimstop1, trimfrom2,
-* trimstop2). Each trim needs a decision change in between.
+* the net of the DAC edge, and for each of three trims the cycle from which it
+* looks for a DAC edge and the cycle where it stops (trimfrom1, trimstop1 and so
+* on). Each trim needs a decision change in between.
 .control
 set num_threads=1
 let vth = vdd/2
@@ -22,8 +22,8 @@ let lb = 0
 meas tran e1 when v($dacedge)=$&vth cross=1 td=$&tfrom
 let tb = e1 - tper
 meas tran c1 when v(clk)=$&vth rise=1 td=$&tb
-meas tran la when v(l16)=$&vth cross=1 td=$&c1
-meas tran lb when v(m16)=$&vth cross=1 td=$&c1
+meas tran la when v(l8)=$&vth cross=1 td=$&c1
+meas tran lb when v(m8)=$&vth cross=1 td=$&c1
 if e1 = 0 or c1 = 0 or la = 0 or lb = 0
   echo "error: the first trim found no DAC edge or line edge before its stop"
   quit 1
@@ -39,7 +39,7 @@ if cltrim < 0
   quit 1
 end
 let k = 1
-while k < 17
+while k < 9
   set stage = "$&k"
   set cap = c.xl{$stage}.cl
   alter $cap = $&cltrim
@@ -47,35 +47,53 @@ while k < 17
 end
 delete all
 
-* second trim, one Newton step on the first line alone
-let tstop2 = $trimstop2*tper
-let tfrom = $trimfrom2*tper
-stop when time > $&tstop2
-resume
-let e2 = 0
-let c2 = 0
-meas tran e2 when v($dacedge)=$&vth cross=1 td=$&tfrom
-let tb = e2 - tper
-meas tran c2 when v(clk)=$&vth rise=1 td=$&tb
-if e2 = 0 or c2 = 0
-  echo "error: the second trim found no DAC edge before its stop"
-  quit 1
-end
-let cltrim = cltrim + (target - (e2 - c2))/slope
-if cltrim < 0
-  echo "error: the delay line cannot be made as short as the requested delay"
-  quit 1
+* second and third trims, secant steps through the first line's last two
+* points, since the delay of a few heavily loaded stages grows faster than
+* their load
+let clold = cla
+let dold = e1 - c1
+let clnow = cltrim
+let step = 2
+while step < 4
+  if step = 2
+    let tstop = $trimstop2*tper
+    let tfrom = $trimfrom2*tper
+  else
+    let tstop = $trimstop3*tper
+    let tfrom = $trimfrom3*tper
+  end
+  stop when time > $&tstop
+  resume
+  let en = 0
+  let cn = 0
+  meas tran en when v($dacedge)=$&vth cross=1 td=$&tfrom
+  let tb = en - tper
+  meas tran cn when v(clk)=$&vth rise=1 td=$&tb
+  if en = 0 or cn = 0
+    echo "error: a trim found no DAC edge before its stop"
+    quit 1
+  end
+  let dnow = en - cn
+  let cltrim = clnow + (target - dnow)*(clnow - clold)/(dnow - dold)
+  if cltrim < 0
+    echo "error: the delay line cannot be made as short as the requested delay"
+    quit 1
+  end
+  let k = 1
+  while k < 9
+    set stage = "$&k"
+    set cap = c.xl{$stage}.cl
+    alter $cap = $&cltrim
+    let k = k + 1
+  end
+  delete all
+  let clold = clnow
+  let dold = dnow
+  let clnow = cltrim
+  let step = step + 1
 end
 let cltp = cltrim*1e12
 echo "cl_trim_pf = $&cltp"
-let k = 1
-while k < 17
-  set stage = "$&k"
-  set cap = c.xl{$stage}.cl
-  alter $cap = $&cltrim
-  let k = k + 1
-end
-delete all
 resume
 
 * loop delay over four decision changes in the measured window

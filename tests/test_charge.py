@@ -41,11 +41,14 @@ def synthetic(bits, delay=0.5, gain=1.0, extra=None, rise_gain=None, repeat_gain
     clock[0] = 0.0
     d_level = np.where(phase < delay, old, new)
     waves = {"time": time, "v(clk)": clock, "v(d)": np.where(d_level > 0, 1.8, 0.0)}
+
+    # meters: running integral of each side's current, one volt per picocoulomb
+    step = PERIOD / POINTS
     for number, share in ((1, 1.0), (2, 0.2)):
-        waves[f"i(vad{number}p)"] = -share * dac
-        waves[f"i(vad{number}n)"] = share * dac
-        waves[f"i(vac{number}p)"] = -share * comp
-        waves[f"i(vac{number}n)"] = share * comp
+        side = share * (dac + comp)
+        reading = np.concatenate(([0.0], np.cumsum((side[1:] + side[:-1]) / 2 * step))) / 1e-12
+        waves[f"v(q{number}p)"] = -reading
+        waves[f"v(q{number}n)"] = reading
     return waves
 
 
@@ -157,11 +160,11 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 def test_missing_column_and_missing_file_fail(tmp_path, capsys):
     waves = synthetic(BITS)
-    del waves["i(vac2n)"]
+    del waves["v(q2n)"]
     path = tmp_path / "core.dat"
     write(path, waves)
     assert charge.main(["--data", str(path), "--start", "0"]) == 1
-    assert "i(vac2n)" in capsys.readouterr().err
+    assert "v(q2n)" in capsys.readouterr().err
     assert charge.main(["--data", str(tmp_path / "none.dat")]) == 1
 
 

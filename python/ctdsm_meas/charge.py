@@ -1,11 +1,14 @@
-"""Feedback charge per clock cycle, from the port currents of the core testbench.
+"""Feedback charge per clock cycle, from the charge meters of the core testbench.
 
 Each cycle runs from one rising CLK edge to the next. Its charge on a path is the
-integral of the differential current (n side minus p side, halved) of the DAC port
-and the compensation port together, which is positive for a decision of 1. The
-ideal NRZ charge is the DAC's own steady current times the period. We take the
-steady current as the median over cycles whose decision changed neither in that
-cycle nor in the one before, so that one bad cycle cannot move the reference.
+change of the differential meter reading (n side minus p side, halved) over the
+cycle. A meter holds the integral of the DAC port and compensation port currents
+of one side, taken by the simulator itself, because the trapezoids of a gear
+run's sparse timepoints miss up to 1.5 % of the charge. The charge is positive
+for a decision of 1. The ideal NRZ charge is the DAC's own steady current times
+the period. We take the steady current as the median over cycles whose decision
+changed neither in that cycle nor in the one before, so that one bad cycle
+cannot move the reference.
 """
 
 import argparse
@@ -20,10 +23,10 @@ class MeasurementError(Exception):
 
 
 COLUMNS = ("time", "v(clk)", "v(d)")
-PATHS = {
-    1: ("i(vad1p)", "i(vad1n)", "i(vac1p)", "i(vac1n)"),
-    2: ("i(vad2p)", "i(vad2n)", "i(vac2p)", "i(vac2n)"),
-}
+PATHS = {1: ("v(q1p)", "v(q1n)"), 2: ("v(q2p)", "v(q2n)")}
+
+# meter capacitance, so one volt is one picocoulomb
+METER_FARADS = 1e-12
 
 
 def read_wrdata(path):
@@ -59,13 +62,6 @@ def rising_edges(time, volts, threshold):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     frac = (threshold - volts[index]) / (volts[index + 1] - volts[index])
     return time[index] + frac * (time[index + 1] - time[index])
-
-
-def interval_integrals(time, current, edges):
-    """Integral of the current between consecutive edges (trapezoids, exact at the edges)."""
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    at_edges = np.interp(edges, time, cumulative)
-    return np.diff(at_edges)
 
 
 def decisions(time, volts, edges, threshold, late=0.9):
@@ -156,9 +152,9 @@ def core_figures(waves, start, pattern=None):
     period = np.diff(edges)
     decision = decisions(time, waves["v(d)"], edges, threshold)
     figures = {"cycles": len(period) - history}
-    for number, (dac_p, dac_n, comp_p, comp_n) in PATHS.items():
-        current = (waves[dac_n] + waves[comp_n] - waves[dac_p] - waves[comp_p]) / 2
-        result = path_errors(interval_integrals(time, current, edges), decision, period, history)
+    for number, (meter_p, meter_n) in PATHS.items():
+        reading = (waves[meter_n] - waves[meter_p]) / 2 * METER_FARADS
+        result = path_errors(np.diff(np.interp(edges, time, reading)), decision, period, history)
         figures[f"charge{number}_err_pct"] = result["worst"]
         figures[f"charge{number}_rise_pct"] = result["rise"]
         figures[f"charge{number}_fall_pct"] = result["fall"]

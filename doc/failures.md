@@ -87,3 +87,20 @@ the DAC edge was paired with the wrong clock edge, and the trim landed at 0.85
 of a period (core, ss, delay 0.5). The two points are now at 0.35 and 0.55 of
 the estimate, and a deck stops with an error if the second point comes within
 0.9 of a period.
+
+## Charge measurement on sparse gear timepoints
+
+With gear in place of the trapezoidal rule, the core bench at tt, eld 0.5, fast
+mode read charge1_err_pct 5.03 % and charge2_err_pct 7.42 % at the normal step,
+but 4.06 % and 5.59 % with half the step and reltol 1e-4. The post integrated the
+port currents with trapezoids over the saved timepoints, which are up to
+0.6 ns apart while the dump current decays with a time constant near 1 ns. The
+bench now has a charge meter on each side of each path (a current-controlled
+source into 1 pF), so the simulator integrates the charge with its own method,
+and the post takes differences of the meter readings at the clock edges. At the
+normal step the meters read 4.04 % and 5.21 % (runs of the core deck by hand,
+33 cycles, before the 12-cycle pattern).
+
+The trapezoidal rule with the same meters read 5.78 % and 6.73 %, so the charge
+bench keeps gear. The loop benches, whose figures are a bitstream mean, swings
+and power, use the trapezoidal rule.
