@@ -2,8 +2,8 @@
 .subckt ccsw chp chpb chn chnb dmp dmpb clr clrb ib3 vcm ca1 cb1 da1 db1 ca2 cb2 da2 db2 vdd vss
 
 * Every mirror is built from one unit (4 uA at IB3 = 20 uA) drawn as separate
-* instances, so the 2 and 0.4 ratios average their own mismatch. Each leg has a
-* cascode whose gate sits one IR drop (XRN 10 k, XRP 12.5 k) beyond the unit
+* instances, so every ratio averages its own mismatch. Each leg has a
+* cascode whose gate sits one IR drop (XRN 10 k, XRP 6.1 k) beyond the unit
 * gates. That keeps every unit at the same drain voltage, and at ss every device
 * still has about 140 mV with a plate at VCM + 0.25 V. In the slow mode the drop
 * is four times smaller, which costs up to 3 % on the PMOS side at ff.
@@ -19,20 +19,32 @@ XN02 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58
 XN03 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN04 nref0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* PMOS reference leg, 5 units each way
-XNC1 pcasg ib3 nref1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* PMOS reference leg, 10 units each way
+* At ratio one its noise reaches the sources once rather than twice, which
+* halves this leg's share of the compensation noise for 20 uA more at IB3 = 20 uA.
+XNC1 pcasg ib3 nref1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XN10 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN11 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN12 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN13 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN14 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XRP pbias pcasg vss sky130_fd_pr__res_high_po w=1 l=37.56
-XPC1 pbias pcasg pref1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XN15 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN16 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN17 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN18 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN19 nref1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRP pbias pcasg vss sky130_fd_pr__res_high_po w=1 l=18.78
+XPC1 pbias pcasg pref1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP10 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XP11 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XP12 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XP13 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XP14 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP15 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP16 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP17 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP18 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP19 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * path 1 source and sink, 10 units each (40 uA)
 XPC2 src1 pcasg pcas1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58

@@ -6,9 +6,9 @@
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
-* input pair
-XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* input pair, wide and long against flicker noise
+XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=1 as=10.44 ad=10.44 ps=72.58 pd=72.58
+XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=1 as=10.44 ad=10.44 ps=72.58 pd=72.58
 
 * loads, set by the CMFB
 XM3 o1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.75 as=5.075 ad=5.075 ps=35.58 pd=35.58
@@ -16,8 +16,9 @@ XM4 o1n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.75 as=5.075 ad=5.075 
 
 * A small fixed pull-down keeps the first stage from locking with its outputs low
 * when the inputs follow the outputs at DC (unity-gain or inductor-held benches).
-XM9 o1p ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XM10 o1n ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* About 0.6 uA is enough here, and the long device keeps its noise current small.
+XM9 o1p ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM10 o1n ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * output stage, 10 x IB a side for the dump current of path 2
 XM5 outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 as=29 ad=29 ps=200.58 pd=200.58

@@ -55,12 +55,34 @@ def peak_sndr(rho, eps, count, tone_bin=37, levels=(-6, -4, -3, -2, -1.5, -1)):
     return max(results)
 
 
+def change_statistics(rho, count=8192, tone_bin=37):
+    """Highest share of change cycles, and of cycles whose change flag differs
+    from the next one's, over DC levels and sine amplitudes."""
+    ramp = 2 * np.pi * tone_bin * (np.arange(count) + 0.5) / count
+    drives = [np.full(count, level) for level in np.concatenate([np.linspace(0, 0.05, 26), np.linspace(0.06, 0.9, 15)])]
+    drives += [10 ** (db / 20) * np.sin(ramp) for db in (-40, -20, -10, -6, -3)]
+    density = boundary = 0.0
+    for drive in drives:
+        bits = simulate(drive, rho)[0][64:]
+        changes = (bits[1:] != bits[:-1]).astype(int)
+        density = max(density, changes.mean())
+        boundary = max(boundary, np.mean(changes[1:] != changes[:-1]))
+    return density, boundary
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--rho", default="0.765,1.0,1.265", help="RC products against nominal")
     parser.add_argument("--eps", type=float, default=0.0, help="extra compensation on path 2")
     parser.add_argument("--points", type=int, default=1 << 14)
+    parser.add_argument("--changes", action="store_true", help="print change statistics for the noise testbench")
     args = parser.parse_args()
+    if args.changes:
+        print("rho  change_density  change_boundary")
+        for rho in (float(text) for text in args.rho.split(",")):
+            density, boundary = change_statistics(rho)
+            print(f"{rho:.3f} {density:15.3f} {boundary:16.3f}", flush=True)
+        return
     print("rho  eps  bit_mean  x1_peak_v  x2_peak_v  peak_sndr_db")
     for rho in (float(text) for text in args.rho.split(",")):
         bits, peak1, peak2 = simulate(np.full(2048, 0.25), rho, args.eps)

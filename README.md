@@ -145,7 +145,7 @@ not running then, and it cannot happen after RST_N is released.
 | loop_slow | bench/loop_slow.sp | the same at 8 MHz, RATE low, a quarter of the bias | the same |
 | core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter with a comparator input pattern of alternating decisions and runs; charge per cycle from the port currents | charge_err_pct (worse path), charge1/2_err_pct, signed rise and fall charges, skew |
 | stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
-| noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2 | vn_fast_uv, vn_slow_uv (estimates) |
+| noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2; the compensation core held in its charge window, its plate noise weighted by the share of time it reaches the virtual grounds, and kT/C_C added | vn_fast_uv, vn_slow_uv and their filter, comp and ktc parts (estimates) |
 
 In every loop and core deck the delay line is sixteen kit inverters loaded by
 capacitors. The deck runs two short transients at two loads, puts the load on the
@@ -201,7 +201,8 @@ runs 37 times plus 18 times for the planted fault, is the place to save.
 ## Open items
 
 signoff/pending is the list. In short: the charge rows (charge_error and
-charge_error_mismatch) miss 5 % at tt and ff, the noise estimate misses 50 uV at ss,
+charge_error_mismatch) miss 5 % at tt and ff, the noise estimate misses 50 uV at every
+corner once the compensation core is counted,
 our own charge-skew goal is missed, and the model, the agreement bench, the logic
 bench, the qcore layout and three of the four planted faults are not built yet. The
 one planted fault (tests/faults/half_charge_current.patch, path 1 charge current at
