@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work started, by reviewers who saw only the
 requirements and the plan, and again later from the plan and the specification
-alone. Each row is a fault that could be shown with a concrete case. The last
-column names the testbench or run that shows the fix holds. Rows 13 and 14 come
-from the second review.
+alone, and a third time from the netlists and waveforms of the first whole
+modulator. Each row is a fault that could be shown with a concrete case. The
+last column names the testbench or run that shows the fix holds. Rows 13 and 14
+come from the second review and rows 15 to 22 from the third.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +124,71 @@ from the second review.
        loop at 58 to 60 dB over the RC spread. charge_err_pct is the worse of
        the two paths against its own NRZ charge.
      - core charge_err_pct; model (not built yet)
+   * - 15
+     - The noise estimate left the compensation out. Held in its charge state
+       at tt and 85 C, path 1's source and sink make 5.2 pA/rtHz of
+       differential noise current (24 pA/rtHz at 1 kHz) against 0.875 pA/rtHz
+       of one 25 k R_D1 leg. Weighted by the share of time it reaches the
+       virtual grounds, and with the kT/C of C_C, the estimate is near 105 uV.
+     - serious
+     - The noise testbench holds the core in its charge state, weights its
+       plate noise by the highest change density of the ideal loop times the
+       delay (0.76 x 0.5), adds kT/C_C and prints each part. The second
+       op-amp is quieter and the PMOS reference leg runs at ratio one. The
+       rows stay unmet (see doc/attempts/noise_fast-1.md to -3.md), mostly
+       because of R_B's white noise mirrored into both charge sources.
+     - noise at every corner (vn_fast_comp_uv, vn_fast_ktc_uv and the totals)
+   * - 16
+     - Path 2 follows VG2 four times harder than a plain resistor would. The
+       R_D2 T has 123.5 kohm of transresistance but about 31 kohm of output
+       resistance, so 1 % of path 2's charge moves with 1.24 mV on VG2.
+     - serious
+     - PATH2_FIX
+     - core charge2_err_pct at every point
+   * - 17
+     - The trapezoidal rule rings on path 2's port current, and gear moves
+       charge2_err_pct at tt, eld 0.5, fast mode from 6.26 to 7.34 %.
+     - serious
+     - The core testbench runs gear, and charge meters integrate each side's
+       current with the simulator's own method, because trapezoids over gear's
+       sparse timepoints missed up to 1.5 %. make convergence reruns one point
+       with half the step and reltol 1e-4.
+     - core; make convergence (doc/crossings.md)
+   * - 18
+     - The dump leaves C_C at the virtual ground's differential error, about
+       6.5 mV at tt, and a change cycle after a change delivers about 1.3 % of
+       I.T less than an isolated one.
+     - serious
+     - The core testbench prints the charge of change cycles by direction and
+       by whether the cycle before changed (four figures a path) over whole
+       periods of a 12-cycle pattern that holds each kind once. RESIDUE_FIX
+     - core charge1_rise_single_pct and the other class figures
+   * - 19
+     - In the fast mode path 1 is short in isolated changes too, by a fixed
+       part near 1.2 % of I.T and a part near 2 % of the compensation charge.
+     - moderate
+     - WINDOW_FIX
+     - core at every corner
+   * - 20
+     - CI cost about 240 CPU-minutes, and the machine that runs CI may have
+       two cores and 120 minutes.
+     - moderate
+     - One transient a deck with three trims by alter and resume, an
+       eight-stage delay line, a 12-cycle core pattern, KLU in every transient
+       testbench and hand-drawn drivers outside the control generator. .ci/run
+       prints the CPU time of its runs.
+     - .ci/run
+   * - 21
+     - Goals on eld_frac and charge_skew_pct saw no figure, because goals read
+       specification rows alone.
+     - moderate
+     - Every loop and core deck stops with an error when the delay it reached
+       is more than 0.02 of a period from its target. The skew goes to the
+       model through the class figures. The goals are gone.
+     - every loop and core run
+   * - 22
+     - reset_clear_dump and ratesw_slow_edge stood in the list of unmet
+       figures but are not figures.
+     - minor
+     - Both are described as known behaviour in the README, with their reason.
+     - README
