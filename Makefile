@@ -43,8 +43,8 @@ convergence:
 	  build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/run.sp > $(CONVERGENCE)/run.sp
 	grep -q 'reltol=1e-4' $(CONVERGENCE)/run.sp && grep -q ' steps=50' $(CONVERGENCE)/run.sp
 	cd $(CONVERGENCE) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat --start 15 --pattern 12 | grep err_pct
-	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat --start 15 --pattern 12 | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat --start 9 --pattern 12 | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat --start 9 --pattern 12 | grep err_pct
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

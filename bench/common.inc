@@ -1,5 +1,5 @@
 * Testbench supplies, references, bias, clock, reset and loop delay line
-.param tper={1/fclk} trst={(nramp + 2.8)*tper} tramp={nramp*tper}
+.param tper={1/fclk} trst={nreset*tper} tramp={nramp*tper}
 
 * Delay line trim points. The line takes about 8.5 ps/fF a stage at tt and
 * nearly twice that at ss, so 0.35 of the load that gives the target at tt (and
