@@ -73,9 +73,15 @@ decision changes, each path therefore loses the area 2 I_DAC t_d. Each path has 
 floating capacitor C_C that a steered PMOS source and NMOS sink charge at twice the
 DAC current for as long as the window (CLK high, decision not yet changed) is open.
 When D arrives, the dump switches connect C_C through R_C to that path's virtual
-grounds until the next rising edge, which restores exactly the lost charge. When the
-decision did not change, C_C is cleared while CLK is low. Both paths restore exactly
-the lost area (no extra charge on path 2).
+grounds until the next rising edge, which restores exactly the lost charge. Both
+paths restore exactly the lost area (no extra charge on path 2).
+
+The window runs on copies of CLK and of the DAC edge that a chain of loaded kit
+inverters delays by about 1.2 ns. The first part of every cycle is then free for a
+short clear of C_C, which removes what the last dump left on it (the virtual
+ground's differential error at the end of the dump), so a change that follows a
+change starts from the same state as any other. A cycle without a change clears
+C_C as well, while CLK is low.
 
 | Coefficient | Ideal | Realised by (fast mode, per side) |
 |---|---|---|
@@ -121,21 +127,23 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 | ctdsm | ip/ctdsm.spice | banks, C1, C2, integrator networks, loop filter and top level |
 
 The control generator follows these equations, with QO and TR as latches cleared
-by RST_N:
+by RST_N. DLD is D after a kit-cell copy of the DAC's gate driver and a delay chain,
+and CLKD is CLK after an equal chain. CK_B and CK_C are taps of the CLK chain, so
+CK_C stays high for about 0.9 ns after CLK rises.
 
 | Signal | Equation |
 |---|---|
-| QO | D while CLK is low |
-| T | D xor QO |
-| TR | T while CLK is high |
-| CHP, CHN | CLK and not T, and not QO or QO |
+| QO | DLD while CLKD is low |
+| T | DLD xor QO |
+| TR | T while CLKD is high |
+| CHP, CHN | CLKD and not T, and not QO or QO |
 | DMP | T or (TR and not CLK) |
-| CLR | not CLK and not TR |
+| CLR | (CLK and CK_C and not T) or (not CK_B and not CLKD and not TR and not T) |
 
-D enters the control generator through a quarter-size copy of the DAC's gate
-driver, so that the window closes at the DAC edge rather than at D. Note that
-during reset with D high, CLR and DMP are both high while CLK is low; the loop is
-not running then, and it cannot happen after RST_N is released.
+The DLD chain is about 0.25 ns slower than the CLKD chain at tt. That lengthens the
+window by the charge that its own switching and the cleared residue would otherwise
+cost. Because T is part of CLR, CLR stays low during reset with D high, while DMP
+is on.
 
 ## Testbenches
 
@@ -143,23 +151,39 @@ not running then, and it cannot happen after RST_N is released.
 |---|---|---|---|
 | loop_fast | bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac |
 | loop_slow | bench/loop_slow.sp | the same at 8 MHz, RATE low, a quarter of the bias | the same |
-| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter with a comparator input pattern of alternating decisions and runs; charge per cycle from the port currents | charge_err_pct (worse path), charge1/2_err_pct, signed rise and fall charges, skew |
+| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 12-cycle pattern that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
 | stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
 | noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2; the compensation core held in its charge window, its plate noise weighted by the share of time it reaches the virtual grounds, and kT/C_C added | vn_fast_uv, vn_slow_uv and their filter, comp and ktc parts (estimates) |
 
-In every loop and core deck the delay line is sixteen kit inverters loaded by
-capacitors. The deck runs two short transients at two loads, puts the load on the
-straight line through them for the wanted delay (alterparam and reset), and then
-reports the delay it reached as eld_frac, measured from the rising CLK edge to the
-DAC gate drive.
+In every loop and core deck the delay line is eight kit inverters loaded by
+capacitors, with a second line at 1.57 times the load beside it that drives nothing.
+The deck runs one transient and trims the line three times on the way. It stops
+after a decision change (in cycle 6 of the core deck, 11 of the loop decks), puts
+the load on the straight line through both lines' delays, and continues. Two more
+stops at later changes correct the load by secant steps, because the delay of a few
+heavily loaded stages grows faster than their load. Each stop changes the load
+capacitors with alter and goes on with resume. The deck then prints the delay it
+reached over four decision changes in the measured window as eld_frac, from the
+rising CLK edge to the DAC gate drive, and stops with an error when eld_frac is more
+than 0.02 of a period from its target.
 
 The charge measurement is Python (python/ctdsm_meas/charge.py), with tests in
-tests/test_charge.py. It integrates the differential current of the DAC port and the
-compensation port over each cycle between rising CLK edges, and compares it with the
-DAC's own steady current times the period. It reports the worst cycle and, apart,
-the mean signed charge of rising and falling changes, because a difference between
-them adds a charge proportional to the density of changes, which is an even-order
-distortion that the charge row alone cannot see.
+tests/test_charge.py. Each side of each path has a charge meter in the deck, a
+current-controlled source from the DAC and compensation port currents into 1 pF, so
+the simulator integrates the charge with its own method. The post takes the change of
+the differential reading over each cycle between rising CLK edges, and compares it
+with the DAC's own steady current times the period. It reports the worst cycle and,
+apart, the mean signed charge of every kind of change cycle. A difference between
+rising and falling changes adds a charge in proportion to the density of changes,
+an even-order distortion, and a difference between changes after a change and
+isolated ones shows a residue carried from one dump to the next. Both go to the
+model, which the worst-cycle figure alone cannot feed.
+
+The core deck runs gear, because the trapezoidal rule rings step by step on the port
+currents, and its time step is a 25th of a period. `make convergence` reruns one
+point with half that step and reltol 1e-4 (doc/crossings.md has the figures). The
+loop decks keep the trapezoidal rule, because their figures are a bitstream mean,
+swings and power.
 
 The stability bench cannot hold the real dump switches closed in an AC analysis,
 since their controls come from latches, so it stands in 200 ohm kit resistors for
