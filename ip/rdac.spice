@@ -4,21 +4,33 @@
 .subckt rdac d rate vrefp vrefn dac1p dac1n dac2p dac2n vdd vss
 
 * gate drive, the DAC edge is dac_gate_p (follows d) and dac_gate_n
-* The weak cross-coupled pair makes both gates cross together, which keeps
-* rising and falling decisions within about 25 ps of each other.
-XI1 d vss vss vdd vdd early_p sky130_fd_sc_hd__buf_2
-XI2 early_p vss vss vdd vdd early_n sky130_fd_sc_hd__inv_2
-XI3 early_n vss vss vdd vdd dac_gate_p sky130_fd_sc_hd__inv_16
-XI4 early_p vss vss vdd vdd dac_gate_n sky130_fd_sc_hd__inv_16
-XK1 dac_gate_p vss vss vdd vdd dac_gate_n sky130_fd_sc_hd__inv_2
-XK2 dac_gate_n vss vss vdd vdd dac_gate_p sky130_fd_sc_hd__inv_2
+* The control generator holds a kit-cell copy of this driver, so the delay from d
+* must stay near 0.47 ns rising and 0.44 ns falling at tt. The long first stage
+* sets it, because slowing a later stage skews one edge against the other.
+* The weak cross-coupled pair (XNKP to XPKN) makes both gates cross together,
+* which keeps rising and falling decisions within about 25 ps of each other.
+XND1 d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPD1 d_b d vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.45 as=0.406 ad=0.406 ps=3.38 pd=3.38
+XND2 early_p d_b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XPD2 early_p d_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XND3 early_n early_p vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XPD3 early_n early_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNGP dac_gate_p early_n vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016 ps=21.38 pd=21.38
+XPGP dac_gate_p early_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XNGN dac_gate_n early_p vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016 ps=21.38 pd=21.38
+XPGN dac_gate_n early_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XNKP dac_gate_n dac_gate_p vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XPKP dac_gate_n dac_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNKN dac_gate_p dac_gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XPKN dac_gate_p dac_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Cw1 early_n vss 2f
 Cw2 early_p vss 2f
 Cw3 dac_gate_p vss 8f
 Cw4 dac_gate_n vss 8f
 
 * mode select
-XI5 rate vss vss vdd vdd rateb sky130_fd_sc_hd__inv_2
+XNR rateb rate vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XPR rateb rate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Reference switches. The PMOS well sits on vrefp, so both devices keep their
 * overdrive over the supply range and stay near 66 ohm at typical.
