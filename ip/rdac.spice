@@ -1,6 +1,15 @@
 * NRZ resistor DAC for both feedback paths
 .include ratesw.spice
 
+* 125 k string of 25 k units
+.subckt rstring a b vss
+XU1 a n1 vss sky130_fd_pr__res_high_po w=1 l=75.68
+XU2 n1 n2 vss sky130_fd_pr__res_high_po w=1 l=75.68
+XU3 n2 n3 vss sky130_fd_pr__res_high_po w=1 l=75.68
+XU4 n3 n4 vss sky130_fd_pr__res_high_po w=1 l=75.68
+XU5 n4 b vss sky130_fd_pr__res_high_po w=1 l=75.68
+.ends rstring
+
 .subckt rdac d rate vrefp vrefn dac1p dac1n dac2p dac2n vdd vss
 
 * gate drive, the DAC edge is dac_gate_p (follows d) and dac_gate_n
@@ -55,24 +64,35 @@ XR1N sw1n mid1n vss sky130_fd_pr__res_high_po w=1 l=75.80
 XR1NS mid1n dac1n vss sky130_fd_pr__res_high_po w=1 l=229.7
 XS1N mid1n dac1n rate rateb vdd vss ratesw
 
-* R_D2 = 125 k fast and 500 k slow, built as a T of 25 k legs with 16.67 k
-* from tap to tap (8.33 k to the virtual midpoint). A plain 125 k bank at w=1
-* carries enough poly capacitance to delay the path 2 current by 0.9 ns fast and
-* 14 ns slow, and narrower poly stops tracking R_B over corners. Only the
-* virtual-ground leg switches, so it uses the same rate switch as a 25 k bank.
-XR2P sw2p tap2p vss sky130_fd_pr__res_high_po w=1 l=75.80
-XR2N sw2n tap2n vss sky130_fd_pr__res_high_po w=1 l=75.80
-XR2T tap2p tap2n vss sky130_fd_pr__res_high_po w=1 l=50.14
-XR2PB tap2p mid2p vss sky130_fd_pr__res_high_po w=1 l=75.80
-XR2PS mid2p dac2p vss sky130_fd_pr__res_high_po w=1 l=287.45
+* R_D2 bank, 125 k fast and 500 k slow, from the full reference like R_D1
+* A T from the same swing has a Thevenin voltage of a fraction of it, so its current
+* follows the virtual ground of opamp2 several times harder. Here 1 % of the
+* current takes 5 mV on VG2. The strings are modelled as 25 k units, as drawn,
+* so their poly capacitance is spread along them.
+XR2PF sw2p mid2p vss rstring
+XR2PR1 mid2p r2p1 vss rstring
+XR2PR2 r2p1 r2p2 vss rstring
+XR2PR3 r2p2 dac2p vss rstring
 XS2P mid2p dac2p rate rateb vdd vss ratesw
-XR2NB tap2n mid2n vss sky130_fd_pr__res_high_po w=1 l=75.80
-XR2NS mid2n dac2n vss sky130_fd_pr__res_high_po w=1 l=287.45
+XR2NF sw2n mid2n vss rstring
+XR2NR1 mid2n r2n1 vss rstring
+XR2NR2 r2n1 r2n2 vss rstring
+XR2NR3 r2n2 dac2n vss rstring
 XS2N mid2n dac2n rate rateb vdd vss ratesw
+
+* poly delay of R_D2
+* The strings hold back about 5.5 % of the charge of each step in fast mode and
+* 8 % in slow mode. XCB2 feeds that charge from the switch node straight to the
+* virtual ground, and XCX2 adds what the slow string needs beyond it (the rate
+* switch shorts it in fast mode). MIM and poly capacitance go high and low
+* together at the corners.
+XCB2P sw2p dac2p sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+XCX2P mid2p dac2p sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+XCB2N sw2n dac2n sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+XCX2N mid2n dac2n sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+
 Cw9 mid1p vss 3f
 Cw10 mid1n vss 3f
 Cw11 mid2p vss 3f
 Cw12 mid2n vss 3f
-Cw13 tap2p vss 3f
-Cw14 tap2n vss 3f
 .ends rdac
