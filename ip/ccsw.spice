@@ -69,30 +69,47 @@ XN31 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58
 * local gate drivers
 * Every control line gets one inverter, sized to its load, so the relative
 * timing set by the control generator survives the very different switch loads.
-XD1 chp vss vss vdd vdd chp_low sky130_fd_sc_hd__inv_2
-XD2 chpb vss vss vdd vdd chp_high sky130_fd_sc_hd__inv_4
-XD3 chn vss vss vdd vdd chn_low sky130_fd_sc_hd__inv_2
-XD4 chnb vss vss vdd vdd chn_high sky130_fd_sc_hd__inv_4
-XD5 dmp vss vss vdd vdd dmp_low sky130_fd_sc_hd__inv_16
-XD6 dmpb vss vss vdd vdd dmp_high sky130_fd_sc_hd__inv_8
-XD7 clr vss vss vdd vdd clr_low sky130_fd_sc_hd__inv_8
-XD8 clrb vss vss vdd vdd clr_high sky130_fd_sc_hd__inv_4
+* The park gates are one gate deep like the inverters, so the park switch of a
+* path moves with its steering switches.
+XD1P chp_low chp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD1N chp_low chp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XD2P chp_high chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD2N chp_high chpb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XD3P chn_low chn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD3N chn_low chn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XD4P chn_high chnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD4N chn_high chnb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XD5P dmp_low dmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XD5N dmp_low dmp vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016 ps=21.38 pd=21.38
+XD6P dmp_high dmpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XD6N dmp_high dmpb vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=11.78 pd=11.78
+XD7P clr_low clr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XD7N clr_low clr vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016 ps=21.38 pd=21.38
+XD8P clr_high clrb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XD8N clr_high clrb vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=11.78 pd=11.78
+
+* park gates, PARK_P high and PARK_N low while either window is open
+XD9A park_p chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD9B park_p chnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD9C park_p chpb park_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD9D park_mid chnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD10A park_n_mid chp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD10B park_n chn park_n_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD10C park_n chp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XD10D park_n chn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 
 * path 1 steering, CHP sinks from ca1 and sources into cb1
-XSP1A cb1 chp_low src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XSP1B ca1 chn_low src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* The PMOS switches are as narrow as the headroom allows. Their channel and
+* junctions ride on src1 as the plate moves, and the charge they take never
+* reaches C_C, so that loss grows with the loop delay.
+XSP1A cb1 chp_low src1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XSP1B ca1 chn_low src1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XSN1A ca1 chp_high snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XSN1B cb1 chn_high snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* Outside the window both currents park on vcm. The two mirrored branches
-* leave the same node capacitance on src1 and snk1 for either window.
-XSP1C park_src1a chp_high src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XSP1D vcm chn_high park_src1a vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XSP1E park_src1b chn_high src1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XSP1F vcm chp_high park_src1b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XSN1C park_snk1a chp_low snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSN1D vcm chn_low park_snk1a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSN1E park_snk1b chn_low snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSN1F vcm chp_low park_snk1b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Outside the windows both currents park on vcm. One park switch a side sees
+* the same state in either window, so src1 and snk1 carry no idle branch then.
+XSP1P vcm park_p src1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSN1P vcm park_n snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * path 2 steering, CHP sinks from ca2 and sources into cb2
 XSP2A cb2 chp_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
@@ -117,11 +134,13 @@ XMN1A ca1 dmp_high da1 vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 as=21.75 ad=2
 XMP1B cb1 dmp_low db1 db1 sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 as=21.75 ad=21.75 ps=150.6 pd=150.6
 XMN1B cb1 dmp_high db1 vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 as=21.75 ad=21.75 ps=150.6 pd=150.6
 
-* path 1 clear to vcm, about 500 ohm at ss
-XCP1A ca1 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.58 pd=60.58
-XCN1A ca1 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
-XCP1B cb1 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.58 pd=60.58
-XCN1B cb1 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* path 1 clear to vcm, about 250 ohm at ss
+* The clear at the start of a cycle lasts about 1.2 ns at tt, and C_C must
+* settle within it.
+XCP1A ca1 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 as=17.4 ad=17.4 ps=120.58 pd=120.58
+XCN1A ca1 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 as=17.4 ad=17.4 ps=120.58 pd=120.58
+XCP1B cb1 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 as=17.4 ad=17.4 ps=120.58 pd=120.58
+XCN1B cb1 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
 * path 2 dump, about 1 k at ss
 XMP2A ca2 dmp_low da2 da2 sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58
@@ -129,11 +148,11 @@ XMN2A ca2 dmp_high da2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.
 XMP2B cb2 dmp_low db2 db2 sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XMN2B cb2 dmp_high db2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
-* path 2 clear to vcm, about 2.3 k at ss
-XCP2A ca2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XCN2A ca2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XCP2B cb2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XCN2B cb2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* path 2 clear to vcm, about 1.2 k at ss
+XCP2A ca2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XCN2A ca2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XCP2B cb2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XCN2B cb2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * wire load estimate
 Cw1 ib3 vss 5f
@@ -150,4 +169,6 @@ Cw11 dmp_low vss 15f
 Cw12 dmp_high vss 10f
 Cw13 clr_low vss 10f
 Cw14 clr_high vss 8f
+Cw15 park_p vss 3f
+Cw16 park_n vss 3f
 .ends ccsw

@@ -10,42 +10,77 @@ xdr2 dr_a vss vss vdd vdd dr_b sky130_fd_sc_hd__inv_2
 xdr3 dr_b vss vss vdd vdd dl sky130_fd_sc_hd__inv_4
 xdrc dl vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 
+* window delay
+* The window and everything it decides run on CLK and the replica output, each
+* delayed by a chain of loaded inverters. That frees the start of every cycle
+* for a short clear of C_C, which removes what the last dump left on it. The D
+* chain is about 0.4 ns slower at tt, which returns the charge that this residue
+* and the switching of the window would otherwise cost in the fast mode.
+xkd1 clk vss vss vdd vdd ck_a sky130_fd_sc_hd__inv_1
+xkd2 ck_a vss vss vdd vdd ck_b sky130_fd_sc_hd__inv_1
+xkd3 ck_b vss vss vdd vdd ck_c sky130_fd_sc_hd__inv_1
+xkd4 ck_c vss vss vdd vdd ck_d sky130_fd_sc_hd__inv_1
+xkd5 ck_d vss vss vdd vdd clkdb sky130_fd_sc_hd__inv_1
+xkd6 clkdb vss vss vdd vdd clkd sky130_fd_sc_hd__inv_2
+xkc1 ck_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkc2 ck_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkc3 ck_c vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkc4 ck_d vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+xdd1 dl vss vss vdd vdd dl_a sky130_fd_sc_hd__inv_1
+xdd2 dl_a vss vss vdd vdd dl_b sky130_fd_sc_hd__inv_1
+xdd3 dl_b vss vss vdd vdd dl_c sky130_fd_sc_hd__inv_1
+xdd4 dl_c vss vss vdd vdd dl_d sky130_fd_sc_hd__inv_1
+xdd5 dl_d vss vss vdd vdd dlb sky130_fd_sc_hd__inv_1
+xdd6 dlb vss vss vdd vdd dld sky130_fd_sc_hd__inv_2
+xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+* stands in for the pulse gate on clkdb
+xddl dlb vss vss vdd vdd dl_load sky130_fd_sc_hd__inv_1
+
 * decision latches
-* QO and TR move one latch delay after a CLK edge, while every gate below takes CLK
-* directly, so CLK masks them before they change and no pulse appears at either edge.
-xqo dl clk rst_n vss vss vdd vdd qo qob sky130_fd_sc_hd__dlrbn_1
-xtb dl qo vss vss vdd vdd tb sky130_fd_sc_hd__xnor2_1
+* QO and TR move one latch delay after a CLKD edge, while every window gate takes
+* CLKD directly, so CLKD masks them before they change and no pulse appears at
+* either edge.
+xqo dld clkd rst_n vss vss vdd vdd qo qob sky130_fd_sc_hd__dlrbn_1
+xtb dld qo vss vss vdd vdd tb sky130_fd_sc_hd__xnor2_1
 xt tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
-xtr t clk rst_n vss vss vdd vdd tr trb sky130_fd_sc_hd__dlrbp_1
+xtr t clkd rst_n vss vss vdd vdd tr trb sky130_fd_sc_hd__dlrbp_1
 
 * DMP sees TB two inverters late, so the dump opens after the window has closed
 xtblate t vss vss vdd vdd tb_late sky130_fd_sc_hd__inv_1
 
 * gates, one per output pair
-xgchp clk tb qob vss vss vdd vdd chp_n sky130_fd_sc_hd__nand3_1
-xgchn clk tb qo vss vss vdd vdd chn_n sky130_fd_sc_hd__nand3_1
-xgdmp trb clk tb_late vss vss vdd vdd dmp_core sky130_fd_sc_hd__o21ai_2
-xgclr tr clk vss vss vdd vdd clr_core sky130_fd_sc_hd__nor2_2
+* The dump ends at CLK. The clear pulse runs from CLK until CLKDB falls, one gate
+* ahead of CLKD, so it is over before the window opens. T in the clear keeps CLR
+* low whenever D disagrees with QO, which also holds it off during reset with D
+* high, where DMP is on.
+xgchp clkd tb qob vss vss vdd vdd chp_n sky130_fd_sc_hd__nand3_1
+xgchn clkd tb qo vss vss vdd vdd chn_n sky130_fd_sc_hd__nand3_1
+xgdmp trb clk tb_late vss vss vdd vdd dmp_core sky130_fd_sc_hd__o21ai_1
+xgpls clk clkdb tb vss vss vdd vdd pulse_n sky130_fd_sc_hd__nand3_1
+xgclr clk tr t pulse_n vss vss vdd vdd clr_core sky130_fd_sc_hd__o31ai_1
 
 * output pairs
 * Each pair splits one gate output into a one-stage and a two-stage path. The one-stage
 * path is a nand2 with its inputs tied, whose strong pull-up and weak pull-down cancel
-* the rise and fall mismatch of the two-stage path, so both polarities cross within
-* about 35 ps at every corner. Sizes follow the switch loads (30, 60 and 40 fF).
-xchp1 chp_n chp_n vss vss vdd vdd chp sky130_fd_sc_hd__nand2_2
-xchp2 chp_n vss vss vdd vdd chp_mid sky130_fd_sc_hd__inv_2
-xchp3 chp_mid vss vss vdd vdd chpb sky130_fd_sc_hd__inv_4
+* the rise and fall mismatch of the two-stage path, so both polarities cross together.
+xchp1 chp_n chp_n vss vss vdd vdd chp sky130_fd_sc_hd__nand2_1
+xchp2 chp_n vss vss vdd vdd chp_mid sky130_fd_sc_hd__inv_1
+xchp3 chp_mid vss vss vdd vdd chpb sky130_fd_sc_hd__inv_2
 
-xchn1 chn_n chn_n vss vss vdd vdd chn sky130_fd_sc_hd__nand2_2
-xchn2 chn_n vss vss vdd vdd chn_mid sky130_fd_sc_hd__inv_2
-xchn3 chn_mid vss vss vdd vdd chnb sky130_fd_sc_hd__inv_4
+xchn1 chn_n chn_n vss vss vdd vdd chn sky130_fd_sc_hd__nand2_1
+xchn2 chn_n vss vss vdd vdd chn_mid sky130_fd_sc_hd__inv_1
+xchn3 chn_mid vss vss vdd vdd chnb sky130_fd_sc_hd__inv_2
 
-xdmp1 dmp_core dmp_core vss vss vdd vdd dmpb sky130_fd_sc_hd__nand2_4
-xdmp2 dmp_core vss vss vdd vdd dmp_mid sky130_fd_sc_hd__inv_4
-xdmp3 dmp_mid vss vss vdd vdd dmp sky130_fd_sc_hd__inv_8
+xdmp1 dmp_core dmp_core vss vss vdd vdd dmpb sky130_fd_sc_hd__nand2_2
+xdmp2 dmp_core vss vss vdd vdd dmp_mid sky130_fd_sc_hd__inv_2
+xdmp3 dmp_mid vss vss vdd vdd dmp sky130_fd_sc_hd__inv_4
 
-xclr1 clr_core clr_core vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
-xclr2 clr_core vss vss vdd vdd clr_mid sky130_fd_sc_hd__inv_4
+xclr1 clr_core clr_core vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_2
+xclr2 clr_core vss vss vdd vdd clr_mid sky130_fd_sc_hd__inv_2
 xclr3 clr_mid vss vss vdd vdd clr sky130_fd_sc_hd__inv_4
 
 * wire load estimate
@@ -64,4 +99,9 @@ Cw12 chp_mid vss 1f
 Cw13 chn_mid vss 1f
 Cw14 dmp_mid vss 1f
 Cw15 clr_mid vss 1f
+Cw16 clkd vss 2f
+Cw17 clkdb vss 1f
+Cw18 dld vss 2f
+Cw19 dlb vss 1f
+Cw20 pulse_n vss 1f
 .ends clg
