@@ -148,11 +148,11 @@ XMN2A ca2 dmp_high da2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.
 XMP2B cb2 dmp_low db2 db2 sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XMN2B cb2 dmp_high db2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
-* path 2 clear to vcm, about 1.2 k at ss
-XCP2A ca2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XCN2A ca2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XCP2B cb2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XCN2B cb2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* path 2 clear to vcm, about 2.3 k at ss
+XCP2A ca2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCN2A ca2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCP2B cb2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCN2B cb2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * wire load estimate
 Cw1 ib3 vss 5f

@@ -14,14 +14,16 @@ xdrc dl vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 * The window and everything it decides run on CLK and the replica output, each
 * delayed by a chain of loaded inverters. That frees the start of every cycle
 * for a short clear of C_C, which removes what the last dump left on it. The D
-* chain is about 0.4 ns slower at tt, which returns the charge that this residue
+* chain is about 0.25 ns slower at tt, which returns the charge that this residue
 * and the switching of the window would otherwise cost in the fast mode.
 xkd1 clk vss vss vdd vdd ck_a sky130_fd_sc_hd__inv_1
 xkd2 ck_a vss vss vdd vdd ck_b sky130_fd_sc_hd__inv_1
 xkd3 ck_b vss vss vdd vdd ck_c sky130_fd_sc_hd__inv_1
 xkd4 ck_c vss vss vdd vdd ck_d sky130_fd_sc_hd__inv_1
-xkd5 ck_d vss vss vdd vdd clkdb sky130_fd_sc_hd__inv_1
-xkd6 clkdb vss vss vdd vdd clkd sky130_fd_sc_hd__inv_2
+xkd5 ck_d vss vss vdd vdd ck_e sky130_fd_sc_hd__inv_1
+xkd6 ck_e vss vss vdd vdd ck_f sky130_fd_sc_hd__inv_1
+xkd7 ck_f vss vss vdd vdd clkdb sky130_fd_sc_hd__inv_1
+xkd8 clkdb vss vss vdd vdd clkd sky130_fd_sc_hd__inv_2
 xkc1 ck_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xkc2 ck_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xkc3 ck_c vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -31,14 +33,17 @@ xdd1 dl vss vss vdd vdd dl_a sky130_fd_sc_hd__inv_1
 xdd2 dl_a vss vss vdd vdd dl_b sky130_fd_sc_hd__inv_1
 xdd3 dl_b vss vss vdd vdd dl_c sky130_fd_sc_hd__inv_1
 xdd4 dl_c vss vss vdd vdd dl_d sky130_fd_sc_hd__inv_1
-xdd5 dl_d vss vss vdd vdd dlb sky130_fd_sc_hd__inv_1
-xdd6 dlb vss vss vdd vdd dld sky130_fd_sc_hd__inv_2
-xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
-xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
-xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
-xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
-* stands in for the pulse gate on clkdb
-xddl dlb vss vss vdd vdd dl_load sky130_fd_sc_hd__inv_1
+xdd5 dl_d vss vss vdd vdd dl_e sky130_fd_sc_hd__inv_1
+xdd6 dl_e vss vss vdd vdd dl_f sky130_fd_sc_hd__inv_1
+xdd7 dl_f vss vss vdd vdd dlb sky130_fd_sc_hd__inv_1
+xdd8 dlb vss vss vdd vdd dld sky130_fd_sc_hd__inv_2
+xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+* stand in for the clear gates on ck_b and ck_c
+xddl1 dl_b vss vss vdd vdd dl_load1 sky130_fd_sc_hd__inv_1
+xddl2 dl_c vss vss vdd vdd dl_load2 sky130_fd_sc_hd__inv_1
 
 * decision latches
 * QO and TR move one latch delay after a CLKD edge, while every window gate takes
@@ -53,15 +58,16 @@ xtr t clkd rst_n vss vss vdd vdd tr trb sky130_fd_sc_hd__dlrbp_1
 xtblate t vss vss vdd vdd tb_late sky130_fd_sc_hd__inv_1
 
 * gates, one per output pair
-* The dump ends at CLK. The clear pulse runs from CLK until CLKDB falls, one gate
-* ahead of CLKD, so it is over before the window opens. T in the clear keeps CLR
-* low whenever D disagrees with QO, which also holds it off during reset with D
-* high, where DMP is on.
+* The dump ends at CLK. Every clear ends when CK_C falls, a loaded stage and four
+* gates ahead of CLKD, so CLR is off before the window opens. The clear of a cycle
+* without a change waits for CLKD to fall, because at a delay near 0.6 of a period
+* T can rise after CLK falls. T in the clear keeps CLR low whenever D disagrees
+* with QO, which also holds it off during reset with D high, where DMP is on.
 xgchp clkd tb qob vss vss vdd vdd chp_n sky130_fd_sc_hd__nand3_1
 xgchn clkd tb qo vss vss vdd vdd chn_n sky130_fd_sc_hd__nand3_1
 xgdmp trb clk tb_late vss vss vdd vdd dmp_core sky130_fd_sc_hd__o21ai_1
-xgpls clk clkdb tb vss vss vdd vdd pulse_n sky130_fd_sc_hd__nand3_1
-xgclr clk tr t pulse_n vss vss vdd vdd clr_core sky130_fd_sc_hd__o31ai_1
+xgpls clk ck_c tb vss vss vdd vdd pulse_n sky130_fd_sc_hd__nand3_1
+xgclr ck_b clkd tr t pulse_n vss vss vdd vdd clr_core sky130_fd_sc_hd__o41ai_1
 
 * output pairs
 * Each pair splits one gate output into a one-stage and a two-stage path. The one-stage
