@@ -71,12 +71,14 @@ XN28 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58
 XN29 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * path 2 source and sink, 2 units each (8 uA)
+* The units are 1.5 % wider than the reference units. With equal units path 2
+* returned 2 to 3 % less than its lost area at tt and ff in the core testbench.
 XPC3 src2 pcasg pcas2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP30 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP31 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP30 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.12 l=2 as=2.355 ad=2.355 ps=16.82 pd=16.82
+XP31 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.12 l=2 as=2.355 ad=2.355 ps=16.82 pd=16.82
 XNC3 snk2 ib3 ncas2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XN30 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN31 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN30 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.03 l=8 as=0.5887 ad=0.5887 ps=4.64 pd=4.64
+XN31 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.03 l=8 as=0.5887 ad=0.5887 ps=4.64 pd=4.64
 
 * local gate drivers
 * Every control line gets one inverter, sized to its load, so the relative
@@ -128,15 +130,9 @@ XSP2A cb2 chp_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=
 XSP2B ca2 chn_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
 XSN2A ca2 chp_high snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSN2B cb2 chn_high snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* parking on vcm
-XSP2C park_src2a chp_high src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XSP2D vcm chn_high park_src2a vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XSP2E park_src2b chn_high src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XSP2F vcm chp_high park_src2b vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XSN2C park_snk2a chp_low snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSN2D vcm chn_low park_snk2a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSN2E park_snk2b chn_low snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSN2F vcm chp_low park_snk2b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* parking on vcm, one switch a side as on path 1
+XSP2P vcm park_p src2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 as=0.232 ad=0.232 ps=2.18 pd=2.18
+XSN2P vcm park_n snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * path 1 dump, about 200 ohm at ss
 * The NMOS matches the PMOS width so that their overlap charge cancels when the
