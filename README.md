@@ -86,7 +86,7 @@ C_C as well, while CLK is low.
 | Coefficient | Ideal | Realised by (fast mode, per side) |
 |---|---|---|
 | a1, outer feedback | 1 | R_IN = R_D1 = 25 k, C1 = 12 pF |
-| a2, inner feedback | 1.5 | R_D2 = 125 k, C2 = 6 pF |
+| a2, inner feedback | 1.5 | R_D2 = 125 k (five 25 k units), C2 = 6 pF |
 | c1, interstage | 1 | R_12 = 26.04 k |
 | g, resonator | 0.0032 | T network (40 k, 161.6 k to VCM, 200 k), 289.5 k effective |
 | RC products | | 33 % above the ideal coefficients |
@@ -115,14 +115,14 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 | Block | File | Contents |
 |---|---|---|
 | opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1 |
-| opamp2 | ip/opamp2.spice | the same topology, smaller, bias from IB2 |
+| opamp2 | ip/opamp2.spice | the same topology, smaller, bias from IB2, wide long input pair and weak anti-lock pull-downs against noise |
 | strongarm | ip/strongarm.spice | StrongARM comparator |
 | srlatch | ip/srlatch.spice | push-pull SR latch with keeper, after low-threshold input inverters |
-| clg | ip/clg.spice | control generator of sky130_fd_sc_hd cells, with a replica of the DAC driver on D |
-| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering, dump and clear switches for both paths |
+| clg | ip/clg.spice | control generator of sky130_fd_sc_hd cells, with a replica of the DAC driver on D and two MIM-loaded inverter chains that delay the window |
+| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering switches with one park switch a side, dump and clear switches for both paths, hand-drawn local drivers |
 | qcore | ip/qcore.spice | strongarm, srlatch, clg and ccsw |
 | ccnet | ip/ccnet.spice | C_C1 = 1.6 pF, C_C2 = 0.32 pF (kit MIM), R_C1 and R_C2 (res_high_po) |
-| rdac | ip/rdac.spice | NRZ resistor DAC for both paths with rate banks and its gate driver |
+| rdac | ip/rdac.spice | NRZ resistor DAC for both paths with rate banks, R_D2 as a plain bank of 25 k units with MIM feed-forward for its poly delay, hand-drawn gate driver |
 | ratesw | ip/ratesw.spice | rate switch used by every resistor bank |
 | ctdsm | ip/ctdsm.spice | banks, C1, C2, integrator networks, loop filter and top level |
 
@@ -221,6 +221,16 @@ signoff/pending and fails on SIGNOFF FAIL.
 commit 9b5075f; the signoff spec check took 30 minutes of that and the planted
 fault 10. That is above the 30 minutes the project aims at. The core bench, which
 runs 37 times plus 18 times for the planted fault, is the place to save.
+
+## Known behaviour
+
+In the slow mode the DAC current edge comes about 1.3 ns before dac_gate_p crosses
+mid-supply. The rate switch of a bank is off in that mode, and its drain junction
+couples the bank's mid node into the virtual ground, so part of the step arrives
+through that capacitance first. The window still closes on the replica of the gate
+driver. The core testbench's slow-mode points include the effect, and it costs
+about 2 % of the path 1 charge at most (1.3 ns at twice the DAC current over a
+125 ns period).
 
 ## Open items
 

@@ -104,3 +104,52 @@ normal step the meters read 4.04 % and 5.21 % (runs of the core deck by hand,
 The trapezoidal rule with the same meters read 5.78 % and 6.73 %, so the charge
 bench keeps gear. The loop benches, whose figures are a bitstream mean, swings
 and power, use the trapezoidal rule.
+
+## Four-stage delay line
+
+A line of four inverters with heavier loads needed fewer timepoints than sixteen,
+but its rising and falling delays differed by 1.1 ns at tt (16.0 and 14.9 ns for a
+target of 15.6 ns), and path 1's falling changes lost 1.5 % more charge than its
+rising ones (core, tt, eld 0.5, fast mode, run by hand). Eight stages keep the two
+directions within 0.6 ns, which the compensation follows, and still need fewer
+timepoints than sixteen.
+
+## Residue of the dump
+
+At the end of each dump C_C sits at the virtual ground's differential error,
+about 4.6 mV at tt, which is 1.2 % of I.T on path 1. A change after a change
+started from it, so repeated changes returned about 1.3 % less than isolated ones.
+The window now runs on copies of CLK and of the DAC edge delayed by about 1.2 ns,
+and the first part of every cycle clears C_C (doc/attempts/charge_error_window-1.md).
+
+## Charge lost on the source node
+
+Path 1's source node (about 110 fF) rose with the plate during the window and took
+0.9 uA of the 40 uA source current, about 1.15 % of the charge at eld 0.5, through
+two 12 um PMOS steering switches and an idle park branch. Each path now parks on
+one PMOS and one NMOS switch a side, and the PMOS steering switches are 6 um
+(doc/attempts/charge_error_window-2.md to -5.md).
+
+## Path 2 DAC as a T network
+
+The R_D2 T had 123.5 k of transresistance but about 31 k of output resistance, so
+its current followed VG2 four times harder than a plain resistor would. It also hid
+a shortfall of the compensation: the charge figures are normalised to each DAC's
+own steady current, and the T lost 3 % of that current to VG2. R_D2 is now a plain
+bank of 25 k units with two small MIM capacitors a side that feed the charge held
+back by the poly capacitance straight to the virtual ground
+(doc/attempts/charge_error-1.md to -3.md). Path 2 then returned 2 to 3 % less than
+its lost area at tt and ff, so its charge units are 1.5 % wider than the reference
+units. At eld 0.5 its worst cycle moved from 4.4 to 5.6 % (T) to 2.3 to 4.0 %
+(core at tt, ss and ff, both modes, run by hand).
+
+## Noise with the compensation counted
+
+Once the noise testbench counts the compensation core, the estimate reads 123 to
+194 uV against 50 uV. R_B's white noise mirrored into both charge sources alone
+gives 42.5 uV, kT/C_C 28.8 uV and the loop filter 39.5 to 51 uV. A quieter second
+op-amp and a PMOS reference leg at ratio one took about 10 uV off. Halving the
+anti-lock pull-downs of the first op-amp moved its output common mode from 0.89 to
+0.76 V at ff and broke the slow-mode operating point, and NMOS mirror units of
+twice the area slowed the start-up of the compensation, so neither was kept
+(doc/attempts/noise_fast-1.md to -3.md).
