@@ -64,17 +64,39 @@ while step < 4
   end
   stop when time > $&tstop
   resume
-  let en = 0
-  let cn = 0
-  meas tran en when v($dacedge)=$&vth cross=1 td=$&tfrom
-  let tb = en - tper
-  meas tran cn when v(clk)=$&vth rise=1 td=$&tb
-  if en = 0 or cn = 0
+
+  * Average the DAC edges before the stop. In a loop deck the comparator's
+  * own delay follows its overdrive, so one edge can be off by a few percent.
+  let nedge = 0
+  let dsum = 0
+  let j = 1
+  while j < 4
+    let et = 0
+    let ct = 0
+    meas tran et when v($dacedge)=$&vth cross=$&j td=$&tfrom
+    if et > 0
+      let tb = et - tper
+      meas tran ct when v(clk)=$&vth rise=1 td=$&tb
+      if ct > 0
+        let dsum = dsum + et - ct
+        let nedge = nedge + 1
+      end
+    end
+    let j = j + 1
+  end
+  if nedge = 0
     echo "error: a trim found no DAC edge before its stop"
     quit 1
   end
-  let dnow = en - cn
-  let cltrim = clnow + (target - dnow)*(clnow - clold)/(dnow - dold)
+  let dnow = dsum/nedge
+
+  * secant step, or the two lines' slope where the secant is below half of it
+  * or above four times it
+  let gain = (dnow - dold)/(clnow - clold)
+  if gain < 0.5*slope or gain > 4*slope
+    let gain = slope
+  end
+  let cltrim = clnow + (target - dnow)/gain
   if cltrim < 0
     echo "error: the delay line cannot be made as short as the requested delay"
     quit 1

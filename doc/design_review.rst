@@ -143,7 +143,11 @@ come from the second review and rows 15 to 22 from the third.
        R_D2 T has 123.5 kohm of transresistance but about 31 kohm of output
        resistance, so 1 % of path 2's charge moves with 1.24 mV on VG2.
      - serious
-     - PATH2_FIX
+     - R_D2 is a plain bank of 25 k units from the full reference swing, with
+       two small MIM capacitors a side that feed the charge held back by the
+       poly capacitance straight to the virtual ground. That showed a 2 to 3 %
+       shortfall of path 2's compensation, which the T had hidden, so path 2's
+       charge units are 1.5 % wider and it parks on one switch a side.
      - core charge2_err_pct at every point
    * - 17
      - The trapezoidal rule rings on path 2's port current, and gear moves
@@ -152,7 +156,9 @@ come from the second review and rows 15 to 22 from the third.
      - The core testbench runs gear, and charge meters integrate each side's
        current with the simulator's own method, because trapezoids over gear's
        sparse timepoints missed up to 1.5 %. make convergence reruns one point
-       with half the step and reltol 1e-4.
+       with half the step and reltol 1e-4. It moved charge_err_pct by 0.29 %
+       on the present design, so the step is still open (core_time_step in
+       signoff/pending).
      - core; make convergence (doc/crossings.md)
    * - 18
      - The dump leaves C_C at the virtual ground's differential error, about
@@ -161,13 +167,20 @@ come from the second review and rows 15 to 22 from the third.
      - serious
      - The core testbench prints the charge of change cycles by direction and
        by whether the cycle before changed (four figures a path) over whole
-       periods of a 12-cycle pattern that holds each kind once. RESIDUE_FIX
+       periods of a balanced 12-cycle pattern that holds every kind. The
+       window now runs on delayed copies of CLK and of the DAC edge, and the
+       start of every cycle clears C_C, so the residue is gone before a new
+       window opens.
      - core charge1_rise_single_pct and the other class figures
    * - 19
      - In the fast mode path 1 is short in isolated changes too, by a fixed
        part near 1.2 % of I.T and a part near 2 % of the compensation charge.
      - moderate
-     - WINDOW_FIX
+     - The part that grows with the delay was the source node's 110 fF riding
+       up with the plate, so each path parks on one switch a side and the
+       PMOS steering switches are narrower. The fixed part was the window's
+       own switching, so the delayed copy of the DAC edge is 0.25 ns slower
+       than the delayed CLK.
      - core at every corner
    * - 20
      - CI cost about 240 CPU-minutes, and the machine that runs CI may have

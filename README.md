@@ -210,17 +210,22 @@ Two commands cover normal use:
 - `make sim` runs loop_fast at the typical corner and prints its figures.
 - `make check` runs the Python tests and then `signoff run signoff/ctdsm.toml`.
 
+Two more run outside CI and are recorded in doc/crossings.md:
+
+- `make crossings` runs the core (delay 0.5, both modes), stab and noise at the
+  corners crossed from the specification's ranges (bench/crossings.toml).
+- `make convergence` reruns one core point with half the time step and
+  reltol 1e-4 and prints both charge figures.
+
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with
 its measured figure and the reason; that list is printed by CI and is the one
 place where an unmet limit or a part not built yet is written down. CI
 (`.ci/run`) installs the Python packages, runs `make check`, prints
-signoff/pending and fails on SIGNOFF FAIL.
+signoff/pending, its wall time and the CPU time of all its runs, and fails on
+SIGNOFF FAIL.
 
-`.ci/run` took 38.6 minutes of wall time on 8 cores on commit d3f55b6 (SIGNOFF OPEN), and 39.7 minutes (about 260 CPU minutes) on
-commit 9b5075f; the signoff spec check took 30 minutes of that and the planted
-fault 10. That is above the 30 minutes the project aims at. The core bench, which
-runs 37 times plus 18 times for the planted fault, is the place to save.
+CI_TIME_TEXT
 
 ## Known behaviour
 
@@ -228,17 +233,24 @@ In the slow mode the DAC current edge comes about 1.3 ns before dac_gate_p cross
 mid-supply. The rate switch of a bank is off in that mode, and its drain junction
 couples the bank's mid node into the virtual ground, so part of the step arrives
 through that capacitance first. The window still closes on the replica of the gate
-driver. The core testbench's slow-mode points include the effect, and it costs
-about 2 % of the path 1 charge at most (1.3 ns at twice the DAC current over a
-125 ns period).
+driver. An edge 1.3 ns early would move about 2 % of path 1's charge if nothing
+else did (1.3 ns at twice the DAC current over a 125 ns period). The slow-mode
+core points include it, and path 1 reads within SLOW_P1 % there.
 
 ## Open items
 
-signoff/pending is the list. In short: the charge rows (charge_error and
-charge_error_mismatch) miss 5 % at tt and ff, the noise estimate misses 50 uV at every
-corner once the compensation core is counted,
-our own charge-skew goal is missed, and the model, the agreement bench, the logic
-bench, the qcore layout and three of the four planted faults are not built yet. The
-one planted fault (tests/faults/half_charge_current.patch, path 1 charge current at
-IB3 instead of 2 IB3) moves charge_error from 1.1 to 8.5 % to 9.2 to 52.6 %, but
-signoff cannot count it as caught while the clean design misses the same row.
+signoff/pending is the list. In short: one of the 16 mismatch samples of the
+charge row misses 5 % on path 2, the noise estimate misses 50 uV by a factor of
+about three at every corner once the compensation core is counted (out of reach
+with this way of charging C_C after three recorded attempts), path 2 misses the
+charge row at one crossed corner, the core testbench's time step is not fine
+enough for the convergence bound, CI_CPU_OPEN and the model, the agreement bench,
+the logic bench, the qcore layout and three of the four planted faults are not
+built yet.
+
+A lower noise needs the compensation's own noise, mostly R_B's white noise
+mirrored into both charge sources, out of the band. Its sign follows the direction
+of each change, so noise below a filter corner on the bias lines would move out of
+band. The present estimate weights the whole noise density by the share of time
+that reaches the virtual grounds and cannot show that, so a finer estimate and a
+filtered bias come together.
