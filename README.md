@@ -25,39 +25,50 @@ compensation puts back the feedback charge that the late DAC edge loses.
 ## Results
 
 All figures are from the schematic with estimated wire loads, from one run of
-`.ci/run` (signoff run signoff/ctdsm.toml) on commit 9b5075f. Corners are tt
+`.ci/run` (signoff run signoff/ctdsm.toml) on commit a4a0ebf. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
-The noise figures are estimates from .noise at 85 C.
+The noise figures are estimates from .noise at 85 C with the compensation counted.
+Every loop and core run reached its delay within 0.02 of a period, or it would have
+stopped with an error.
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.258 | 0.242 | yes |
-| eld_frac (loop_fast), read from the logs | 0.48 to 0.52 | 0.494 | 0.497 | 0.503 | yes |
-| int1_peak | 0.6 V | 0.343 | 0.268 | 0.493 | yes |
-| int2_peak | 0.6 V | 0.154 | 0.108 | 0.233 | yes |
-| slow_mean | 0.22 to 0.28 FS | 0.250 | | | yes |
-| power_fast | 6 mW | 3.08 | | | yes |
-| power_slow | 1.6 mW | 0.79 | | | yes |
-| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 6.26 | 4.11 | 8.47 | no |
-| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 9.43 | | | no |
-| charge_error_eld60 (stretch) | 5 % | 6.13 | 9.53 | 5.68 | no |
-| noise_fast | 50 uV | 49.6 | 54.6 | 41.8 | no (ss) |
-| noise_slow | 50 uV | 47.3 | 52.0 | 46.0 | no (ss) |
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.258 | 0.242 | 0.250 | yes |
+| int1_peak | 0.6 V | 0.348 | 0.269 | 0.481 | yes |
+| int2_peak | 0.6 V | 0.164 | 0.117 | 0.236 | yes |
+| slow_mean | 0.22 to 0.28 FS | 0.234 |  |  | yes |
+| power_fast | 6 mW | 3.16 |  |  | yes |
+| power_slow | 1.6 mW | 0.81 |  |  | yes |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 2.90 | 4.48 | 3.98 | yes |
+| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 5.19 |  |  | no |
+| charge_error_eld60 (stretch) | 5 % | 2.76 | 9.06 | 3.81 | no |
+| noise_fast (estimate) | 50 uV | 142.5 | 154.8 | 123.1 | no |
+| noise_slow (estimate) | 50 uV | 180.8 | 192.5 | 159.8 | no |
 | pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | yes |
-| ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | yes |
+| ugf_int1 (fast) | 60 MHz | 79.9 | 89.5 | 76.2 | yes |
 | pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | yes |
-| pm_int2 (worse mode) | 55 deg | 80.1 | 82.7 | 79.1 | yes |
+| pm_int2 (worse mode) | 55 deg | 76.7 | 79.7 | 75.2 | yes |
 | pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | yes |
 | sndr_fast, sndr_slow, model_gap | | | | | model not built |
 | logic_bench, logic_reset | | | | | logic bench not built |
 
-The signed charge of rising and falling changes differs by a skew
-(charge_skew_pct) of up to 1.0 % at tt and 3.2 % in the mismatch samples, against
-our own bound of 0.25 %. Our goals on charge_skew_pct and eld_frac stay open:
-signoff's goals see only the figures of specification rows, so these bench figures
-are read from the run logs. loop_fast took 11.1 CPU minutes at tt (signoff sim loop_fast
---corner tt on a working copy just before commit 8e5f96e, with other runs sharing the
-machine).
+bit_mean_tt, the same figure held at tt alone, reads 0.258. The core testbench
+also prints, per path, the mean charge of each kind of change cycle. At tt and a
+delay of half a period they read as follows (percent of the NRZ charge, same run).
+
+| Path, mode | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
+|---|---|---|---|---|
+| 1, fast | 99.66 | 99.63 | -99.92 | -99.25 |
+| 2, fast | 100.36 | 97.72 | -101.34 | -100.60 |
+| 1, slow | 101.09 | 100.70 | -101.54 | -101.54 |
+| 2, slow | 100.15 | 97.64 | -101.34 | -101.51 |
+
+Path 2's rising changes after a change return 2.6 % less than its isolated rising
+changes at tt, and runs by hand at ss and ff (delay 0.5) show a gap of about 3 %.
+That gap is what sends one mismatch sample over 5 %, and its cause is not found
+yet. The planted fault (tests/faults/half_charge_current.patch, path 1's charge
+current at IB3 instead of 2 IB3) is caught: signoff's faults check passed in the
+same run.
 
 ## How it works
 
@@ -225,7 +236,11 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
-CI_TIME_TEXT
+`.ci/run` took 26.4 minutes of wall time and 184.2 CPU-minutes on 8 cores on
+commit a4a0ebf (SIGNOFF OPEN). That is above the 120 CPU-minutes the project
+allows, so a two-core machine needs about 95 minutes of its 120. The core bench
+runs 55 times at about 2 CPU-minutes (18 of them for the planted fault), and each
+loop bench run takes 12 to 15.
 
 ## Known behaviour
 
@@ -235,7 +250,7 @@ couples the bank's mid node into the virtual ground, so part of the step arrives
 through that capacitance first. The window still closes on the replica of the gate
 driver. An edge 1.3 ns early would move about 2 % of path 1's charge if nothing
 else did (1.3 ns at twice the DAC current over a 125 ns period). The slow-mode
-core points include it, and path 1 reads within SLOW_P1 % there.
+core points include it, and path 1 reads within 2.3 % there.
 
 ## Open items
 
@@ -244,7 +259,8 @@ charge row misses 5 % on path 2, the noise estimate misses 50 uV by a factor of
 about three at every corner once the compensation core is counted (out of reach
 with this way of charging C_C after three recorded attempts), path 2 misses the
 charge row at one crossed corner, the core testbench's time step is not fine
-enough for the convergence bound, CI_CPU_OPEN and the model, the agreement bench,
+enough for the convergence bound, CI takes more CPU time than the 120 minutes
+the project allows, and the model, the agreement bench,
 the logic bench, the qcore layout and three of the four planted faults are not
 built yet.
 
