@@ -38,69 +38,66 @@ if cltrim < 0
   echo "error: the delay line cannot be made as short as the requested delay"
   quit 1
 end
-let k = 1
-while k < 9
-  set stage = "$&k"
-  set cap = c.xl{$stage}.cl
-  alter $cap = $&cltrim
-  let k = k + 1
-end
-delete all
 
 * second and third trims, secant steps through the first line's last two
 * points, since the delay of a few heavily loaded stages grows faster than
 * their load
 let clold = cla
 let dold = e1 - c1
-let clnow = cltrim
-let step = 2
+let step = 1
 while step < 4
-  if step = 2
-    let tstop = $trimstop2*tper
-    let tfrom = $trimfrom2*tper
-  else
-    let tstop = $trimstop3*tper
-    let tfrom = $trimfrom3*tper
-  end
-  stop when time > $&tstop
-  resume
-
-  * Average the DAC edges before the stop. In a loop deck the comparator's
-  * own delay follows its overdrive, so one edge can be off by a few percent.
-  let nedge = 0
-  let dsum = 0
-  let j = 1
-  while j < 4
-    let et = 0
-    let ct = 0
-    meas tran et when v($dacedge)=$&vth cross=$&j td=$&tfrom
-    if et > 0
-      let tb = et - tper
-      meas tran ct when v(clk)=$&vth rise=1 td=$&tb
-      if ct > 0
-        let dsum = dsum + et - ct
-        let nedge = nedge + 1
-      end
+  if step > 1
+    if step = 2
+      let tstop = $trimstop2*tper
+      let tfrom = $trimfrom2*tper
+    else
+      let tstop = $trimstop3*tper
+      let tfrom = $trimfrom3*tper
     end
-    let j = j + 1
-  end
-  if nedge = 0
-    echo "error: a trim found no DAC edge before its stop"
-    quit 1
-  end
-  let dnow = dsum/nedge
+    stop when time > $&tstop
+    resume
 
-  * secant step, or the two lines' slope where the secant is below half of it
-  * or above four times it
-  let gain = (dnow - dold)/(clnow - clold)
-  if gain < 0.5*slope or gain > 4*slope
-    let gain = slope
+    * Average the DAC edges before the stop. In a loop deck the comparator's
+    * own delay follows its overdrive, so one edge can be off by a few percent.
+    let nedge = 0
+    let dsum = 0
+    let j = 1
+    while j < 4
+      let et = 0
+      let ct = 0
+      meas tran et when v($dacedge)=$&vth cross=$&j td=$&tfrom
+      if et > 0
+        let tb = et - tper
+        meas tran ct when v(clk)=$&vth rise=1 td=$&tb
+        if ct > 0
+          let dsum = dsum + et - ct
+          let nedge = nedge + 1
+        end
+      end
+      let j = j + 1
+    end
+    if nedge = 0
+      echo "error: a trim found no DAC edge before its stop"
+      quit 1
+    end
+    let dnow = dsum/nedge
+
+    * secant step, or the two lines' slope where the secant is below half of it
+    * or above four times it
+    let gain = (dnow - dold)/(clnow - clold)
+    if gain < 0.5*slope or gain > 4*slope
+      let gain = slope
+    end
+    let cltrim = clnow + (target - dnow)/gain
+    if cltrim < 0
+      echo "error: the delay line cannot be made as short as the requested delay"
+      quit 1
+    end
+    let clold = clnow
+    let dold = dnow
   end
-  let cltrim = clnow + (target - dnow)/gain
-  if cltrim < 0
-    echo "error: the delay line cannot be made as short as the requested delay"
-    quit 1
-  end
+
+  * load of the first line
   let k = 1
   while k < 9
     set stage = "$&k"
@@ -109,8 +106,6 @@ while step < 4
     let k = k + 1
   end
   delete all
-  let clold = clnow
-  let dold = dnow
   let clnow = cltrim
   let step = step + 1
 end
