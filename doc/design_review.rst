@@ -189,7 +189,7 @@ come from the second review and rows 15 to 22 from the third.
      - One transient a deck with three trims by alter and resume, an
        eight-stage delay line, a 12-cycle core pattern, KLU in every transient
        testbench and hand-drawn drivers outside the control generator. .ci/run
-       prints the CPU time of its runs, which is still 184 CPU-minutes
+       prints the CPU time of its runs, which is still 165 CPU-minutes
        (ci_cpu_minutes in signoff/pending).
      - .ci/run
    * - 21

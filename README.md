@@ -25,7 +25,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 ## Results
 
 All figures are from the schematic with estimated wire loads, from one run of
-`.ci/run` (signoff run signoff/ctdsm.toml) on commit a4a0ebf. Corners are tt
+`.ci/run` (signoff run signoff/ctdsm.toml) on commit 2a4db50. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 The noise figures are estimates from .noise at 85 C with the compensation counted.
 Every loop and core run reached its delay within 0.02 of a period, or it would have
@@ -236,11 +236,12 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
-`.ci/run` took 26.4 minutes of wall time and 184.2 CPU-minutes on 8 cores on
-commit a4a0ebf (SIGNOFF OPEN). That is above the 120 CPU-minutes the project
-allows, so a two-core machine needs about 95 minutes of its 120. The core bench
-runs 55 times at about 2 CPU-minutes (18 of them for the planted fault), and each
-loop bench run takes 12 to 15.
+`.ci/run` took 22.6 minutes of wall time and 165.3 CPU-minutes on 8 cores on
+commit 2a4db50 (SIGNOFF OPEN), and 184.2 CPU-minutes on commit a4a0ebf with other
+work sharing the machine. That is above the 120 CPU-minutes the project allows, so
+a two-core machine needs 85 to 95 minutes of its 120. The core bench runs 55 times
+at about 2 CPU-minutes (18 of them for the planted fault), and each loop bench run
+takes 12 to 15.
 
 ## Known behaviour
 
