@@ -1,43 +1,34 @@
 Compensation core: DAC, quantizer core and network on both real integrators
 .param rate=1 eld=0.5
-.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=21.5 nmeas=9 nramp=3 nreset=3.8 steps=25
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=16.5 nmeas=8 nramp=3 nreset=3.8 steps=25
 .include ../ip/ctdsm.spice
 .include common.inc
+.param tedge={0.05*tper}
 
 * The trapezoidal rule rings step by step on the port currents, gear does not.
 .option method=gear
 
 * Comparator input pattern, 50 mV differential through 1 k, repeating every
-* 12 cycles with as many ones as zeros. It holds each kind of change (rising or
-* falling, after a change or not), runs for the DAC's steady current, and the
-* changes in cycles 6, 7 and 8 that the trims use.
+* 8 cycles with as many ones as zeros: 1 1 0 0 0 1 0 1. It holds each kind of
+* change once (rising or falling, after a change or not), two cycles of steady
+* current, and the changes in cycles 5, 6 and 7 that the trims use. The input
+* moves while the comparator is in reset, with edges slow enough to cost few
+* timepoints.
 Vcp cp0 vcm pwl(
-+ 0 -0.025 {0.7*tper} -0.025 {0.7*tper+100p} 0.025
-+ {1.7*tper} 0.025 {1.7*tper+100p} 0.025
-+ {2.7*tper} 0.025 {2.7*tper+100p} 0.025
-+ {3.7*tper} 0.025 {3.7*tper+100p} 0.025
-+ {4.7*tper} 0.025 {4.7*tper+100p} -0.025
-+ {5.7*tper} -0.025 {5.7*tper+100p} 0.025
-+ {6.7*tper} 0.025 {6.7*tper+100p} -0.025
-+ {7.7*tper} -0.025 {7.7*tper+100p} 0.025
-+ {8.7*tper} 0.025 {8.7*tper+100p} -0.025
-+ {9.7*tper} -0.025 {9.7*tper+100p} -0.025
-+ {10.7*tper} -0.025 {10.7*tper+100p} -0.025
-+ {11.7*tper} -0.025 {11.7*tper+100p} -0.025 {12*tper} -0.025) r=0
++ 0 0.025
++ {1.7*tper} 0.025 {1.7*tper+tedge} -0.025
++ {4.7*tper} -0.025 {4.7*tper+tedge} 0.025
++ {5.7*tper} 0.025 {5.7*tper+tedge} -0.025
++ {6.7*tper} -0.025 {6.7*tper+tedge} 0.025
++ {8*tper} 0.025) r=0
 Rcp cp0 cinp 1k
 Vcn cn0 vcm pwl(
-+ 0 0.025 {0.7*tper} 0.025 {0.7*tper+100p} -0.025
-+ {1.7*tper} -0.025 {1.7*tper+100p} -0.025
-+ {2.7*tper} -0.025 {2.7*tper+100p} -0.025
-+ {3.7*tper} -0.025 {3.7*tper+100p} -0.025
-+ {4.7*tper} -0.025 {4.7*tper+100p} 0.025
-+ {5.7*tper} 0.025 {5.7*tper+100p} -0.025
-+ {6.7*tper} -0.025 {6.7*tper+100p} 0.025
-+ {7.7*tper} 0.025 {7.7*tper+100p} -0.025
-+ {8.7*tper} -0.025 {8.7*tper+100p} 0.025
-+ {9.7*tper} 0.025 {9.7*tper+100p} 0.025
-+ {10.7*tper} 0.025 {10.7*tper+100p} 0.025
-+ {11.7*tper} 0.025 {11.7*tper+100p} 0.025 {12*tper} 0.025) r=0
++ 0 -0.025
++ {1.7*tper} -0.025 {1.7*tper+tedge} 0.025
++ {4.7*tper} 0.025 {4.7*tper+tedge} -0.025
++ {5.7*tper} -0.025 {5.7*tper+tedge} 0.025
++ {6.7*tper} 0.025 {6.7*tper+tedge} -0.025
++ {8*tper} -0.025) r=0
 Rcn cn0 cinn 1k
 
 * modulator input at rest
@@ -79,12 +70,13 @@ Cq2n q2n 0 1p
 .save v(clk) v(d) v(xdac.dac_gate_p) v(l8) v(m8) v(q1p) v(q1n) v(q2p) v(q2n)
 .control
 set dacedge = xdac.dac_gate_p
-set trimfrom1 = 6
-set trimstop1 = 6.9
-set trimfrom2 = 7
-set trimstop2 = 7.9
-set trimfrom3 = 8
-set trimstop3 = 8.9
+set trimfrom1 = 5
+set trimstop1 = 5.9
+set trimfrom2 = 6
+set trimstop2 = 6.9
+set trimfrom3 = 7
+set trimstop3 = 7.9
+set measure_reltol = 3e-4
 .endc
 .include trim.inc
 .control

@@ -111,6 +111,13 @@ while step < 4
 end
 let cltp = cltrim*1e12
 echo "cl_trim_pf = $&cltp"
+
+* A deck that measures charge to a tenth of a percent tightens the tolerance
+* for the measured part alone (measure_reltol), where the trims need no more
+* than the default.
+if $?measure_reltol
+  option reltol=$measure_reltol
+end
 resume
 
 * loop delay over four decision changes in the measured window
