@@ -155,10 +155,11 @@ come from the second review and rows 15 to 22 from the third.
      - serious
      - The core testbench runs gear, and charge meters integrate each side's
        current with the simulator's own method, because trapezoids over gear's
-       sparse timepoints missed up to 1.5 %. make convergence reruns one point
-       with half the step and reltol 1e-4. It moved charge_err_pct by 0.29 %
-       on the present design, so the step is still open (core_time_step in
-       signoff/pending).
+       sparse timepoints missed up to 1.5 %. The measured part runs at
+       reltol 3e-4, since at 1e-3 the truncation-error control left the
+       figures up to 0.55 % off. make convergence reruns one point with half
+       the step and reltol 1e-4 throughout, which moved charge_err_pct by
+       0.02 %.
      - core; make convergence (doc/crossings.md)
    * - 18
      - The dump leaves C_C at the virtual ground's differential error, about
@@ -167,7 +168,7 @@ come from the second review and rows 15 to 22 from the third.
      - serious
      - The core testbench prints the charge of change cycles by direction and
        by whether the cycle before changed (four figures a path) over whole
-       periods of a balanced 12-cycle pattern that holds every kind. The
+       periods of a balanced 8-cycle pattern that holds every kind. The
        window now runs on delayed copies of CLK and of the DAC edge, and the
        start of every cycle clears C_C, so the residue is gone before a new
        window opens.
@@ -187,10 +188,11 @@ come from the second review and rows 15 to 22 from the third.
        two cores and 120 minutes.
      - moderate
      - One transient a deck with three trims by alter and resume, an
-       eight-stage delay line, a 12-cycle core pattern, KLU in every transient
-       testbench and hand-drawn drivers outside the control generator. .ci/run
-       prints the CPU time of its runs, which is still 165 CPU-minutes
-       (ci_cpu_minutes in signoff/pending).
+       eight-stage delay line, an 8-cycle core pattern, KLU in every transient
+       testbench and hand-drawn drivers outside the control generator. The
+       planted fault aims at one charge point of its own row
+       (charge_error_typical) instead of all 18. .ci/run prints the CPU time
+       of its runs.
      - .ci/run
    * - 21
      - Goals on eld_frac and charge_skew_pct saw no figure, because goals read

@@ -162,14 +162,14 @@ is on.
 |---|---|---|---|
 | loop_fast | bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac |
 | loop_slow | bench/loop_slow.sp | the same at 8 MHz, RATE low, a quarter of the bias | the same |
-| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 12-cycle pattern that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
+| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 8-cycle pattern (1 1 0 0 0 1 0 1) that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
 | stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
 | noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2; the compensation core held in its charge window, its plate noise weighted by the share of time it reaches the virtual grounds, and kT/C_C added | vn_fast_uv, vn_slow_uv and their filter, comp and ktc parts (estimates) |
 
 In every loop and core deck the delay line is eight kit inverters loaded by
 capacitors, with a second line at 1.57 times the load beside it that drives nothing.
 The deck runs one transient and trims the line three times on the way. It stops
-after a decision change (in cycle 6 of the core deck, 11 of the loop decks), puts
+after a decision change (in cycle 5 of the core deck, 11 of the loop decks), puts
 the load on the straight line through both lines' delays, and continues. Two more
 stops at later changes correct the load by secant steps, because the delay of a few
 heavily loaded stages grows faster than their load. Each stop changes the load
@@ -191,8 +191,11 @@ isolated ones shows a residue carried from one dump to the next. Both go to the
 model, which the worst-cycle figure alone cannot feed.
 
 The core deck runs gear, because the trapezoidal rule rings step by step on the port
-currents, and its time step is a 25th of a period. `make convergence` reruns one
-point with half that step and reltol 1e-4 (doc/crossings.md has the figures). The
+currents, and its time step is a 25th of a period. Once the trims are done it
+tightens reltol from 1e-3 to 3e-4 for the measured part, because the time step
+follows the truncation-error control, which scales with reltol, and at 1e-3 the
+charge figures were off by up to 0.55 %. `make convergence` reruns one point with
+half the step and reltol 1e-4 throughout (doc/crossings.md has the figures). The
 loop decks keep the trapezoidal rule, because their figures are a bitstream mean,
 swings and power.
 

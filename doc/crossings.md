@@ -60,17 +60,15 @@ they do at the specification's own corners.
 ## Time step of the core testbench
 
 `make convergence` runs the core at tt, delay 0.5, fast mode, and then the same deck
-again with half the time step and reltol 1e-4.
+again with half the time step and reltol 1e-4 throughout, where the testbench runs
+reltol 1e-3 until the trims are done and 3e-4 in the measured part.
 
-| Run | charge1_err_pct | charge2_err_pct | charge_err_pct | eld_frac |
-|---|---|---|---|---|
-| step tper/25, reltol 1e-3 | 0.80 | 2.35 | 2.35 | 0.501 |
-| step tper/50, reltol 1e-4 | 0.25 | 2.06 | 2.06 | 0.500 |
+| Run | charge1_err_pct | charge2_err_pct | charge_err_pct |
+|---|---|---|---|
+| step tper/25, reltol 3e-4 when measuring | 0.256 | 1.547 | 1.547 |
+| step tper/50, reltol 1e-4 | 0.305 | 1.566 | 1.566 |
 
-charge_err_pct moved by 0.29 %, more than the 0.2 % the testbench must hold, and
-path 1's falling changes after a change moved from -99.25 to -100.03 %. The step of
-a 25th of a period is therefore not fine enough yet, and the item stands in
-signoff/pending as core_time_step. On the design before the compensation window
-was reworked, the same comparison between steps of a 50th and a 100th of a period
-moved charge_err_pct by 0.11 %, and a 25th against a 100th by 0.07 % (runs of the
-core deck by hand, before the 12-cycle pattern).
+charge_err_pct moved by 0.02 %, within the 0.2 % the testbench must hold, and no
+class figure of either path moved by more than 0.07 % (commit 5f783b8). Before the
+tolerance was tightened, the same comparison moved charge_err_pct by 0.29 % and
+path 1's falling changes after a change by 0.8 %.

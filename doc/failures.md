@@ -153,3 +153,32 @@ anti-lock pull-downs of the first op-amp moved its output common mode from 0.89 
 0.76 V at ff and broke the slow-mode operating point, and NMOS mirror units of
 twice the area slowed the start-up of the compensation, so neither was kept
 (doc/attempts/noise_fast-1.md to -3.md).
+
+## Core testbench tolerance
+
+At reltol 1e-3 the core testbench's charge figures were off by up to 0.55 % of the
+NRZ charge. Against a run at reltol 1e-4, path 1 read 0.80 % instead of 0.24 % at
+tt, delay 0.5, fast mode, while halving the time step alone moved no figure by more
+than 0.16 %. The time step is set by the truncation-error control rather than by
+the step limit (4435 accepted points at a 25th of a period against 4700 at a 50th),
+and that control scales with reltol. The deck now tightens reltol to 3e-4 after the
+trims, for the measured part only, which reads within 0.04 % of reltol 1e-4 (runs of
+the core deck by hand at that point). `make convergence` then moves charge_err_pct by
+0.02 % (1.547 against 1.566 %).
+
+## Path 2 charge follows the first integrator
+
+Path 2's change cycles depend on where the first integrator's output is when they
+come. The mean of VG2 over a cycle follows that output at about 34 mV per volt,
+which is the I Cc/(C2 gm1) error of opamp2 with the current of R_12 flowing in, and
+path 2's DAC current moves by 1 % per 5 mV of VG2. Since the direction of a change
+goes with the integrators' state, rising and falling changes come out unequal, and
+the class figures depend on the comparator pattern. At tt, delay 0.5, fast mode
+(reltol 1e-4 in the measured part) path 2's rising change after a change read
+97.96 % under the old 12-cycle pattern and 101.09 % under the 8-cycle pattern. With
+opamp2 replaced by a near-ideal amplifier, path 2 read 100.99, 100.98, -101.30 and
+-101.33 % (rise single, rise repeat, fall single, fall repeat) at ff, delay 0.1, fast
+mode, against 100.81, 100.96, -99.09 and -96.77 % with opamp2 (runs of the core deck
+by hand). The 8-cycle pattern was taken for its length, since it measures one period
+in 8 cycles instead of 12. It does not read lower everywhere: at ss, delay 0.3, fast
+mode path 2 reads 5.06 %, where the worst ss point read 4.48 % before.
