@@ -71,20 +71,21 @@ XN28 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58
 XN29 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * path 2 source and sink, 2 units each (8 uA)
-* The units are 1.5 % wider than the reference units. With equal units path 2
-* returned 2 to 3 % less than its lost area at tt and ff in the core testbench.
+* The units are 0.75 % wider than the reference units. With equal units path 2
+* returned about 1 % less than its lost area at a delay of 0.5 and tt, a
+* shortfall that grows with the delay.
 XPC3 src2 pcasg pcas2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP30 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.12 l=2 as=2.355 ad=2.355 ps=16.82 pd=16.82
-XP31 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.12 l=2 as=2.355 ad=2.355 ps=16.82 pd=16.82
+XP30 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=2 as=2.3374 ad=2.3374 ps=16.7 pd=16.7
+XP31 pcas2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=2 as=2.3374 ad=2.3374 ps=16.7 pd=16.7
 XNC3 snk2 ib3 ncas2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XN30 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.03 l=8 as=0.5887 ad=0.5887 ps=4.64 pd=4.64
-XN31 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.03 l=8 as=0.5887 ad=0.5887 ps=4.64 pd=4.64
+XN30 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.015 l=8 as=0.5844 ad=0.5844 ps=4.61 pd=4.61
+XN31 ncas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.015 l=8 as=0.5844 ad=0.5844 ps=4.61 pd=4.61
 
 * local gate drivers
 * Every control line gets one inverter, sized to its load, so the relative
 * timing set by the control generator survives the very different switch loads.
 * The park gates are one gate deep like the inverters, so the park switch of a
-* path moves with its steering switches.
+* path moves with its steering switches. Path 2 has its own gates further down.
 XD1P chp_low chp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XD1N chp_low chp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 XD2P chp_high chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -102,7 +103,7 @@ XD7N clr_low clr vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016
 XD8P clr_high clrb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XD8N clr_high clrb vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=11.78 pd=11.78
 
-* park gates, PARK_P high and PARK_N low while either window is open
+* path 1 park gates, PARK_P high and PARK_N low while either window is open
 XD9A park_p chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XD9B park_p chnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XD9C park_p chpb park_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -125,14 +126,70 @@ XSN1B cb1 chn_high snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.
 XSP1P vcm park_p src1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN1P vcm park_n snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* path 2 late opening
+* Path 2 opens its window one loaded inverter after path 1 and closes it with
+* path 1. The control generator's window is long enough for path 1's switching
+* losses, which path 2 hardly has. The window outlasts the DAC delay by about
+* 0.25 ns at tt and 0.7 ns at ss. The 2.8 um MIM sets about 0.17 ns at tt, and
+* the PMOS is twice the NMOS so both polarities come out together.
+XLCHPLP chp_late chpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLCHPLN chp_late chpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XLCHPLC chp_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XLCHPBLP chpb_late chp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLCHPBLN chpb_late chp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XLCHPBLC chpb_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XLCHNLP chn_late chnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLCHNLN chn_late chnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XLCHNLC chn_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XLCHNBLP chnb_late chn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XLCHNBLN chnb_late chn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XLCHNBLC chnb_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+
+* path 2 steering gates, NAND for the PMOS and NOR for the NMOS switches
+* Their loads are a few fF, so minimum gates keep them fast.
+XGCHPLA chp_low2 chp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XGCHPLB chp_low2 chp_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XGCHPLC chp_low2 chp chp_low2_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGCHPLD chp_low2_mid chp_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGCHNLA chn_low2 chn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XGCHNLB chn_low2 chn_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XGCHNLC chn_low2 chn chn_low2_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGCHNLD chn_low2_mid chn_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGCHPHA chp_high2_mid chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGCHPHB chp_high2 chpb_late chp_high2_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGCHPHC chp_high2 chpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGCHPHD chp_high2 chpb_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGCHNHA chn_high2_mid chnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGCHNHB chn_high2 chnb_late chn_high2_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGCHNHC chn_high2 chnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGCHNHD chn_high2 chnb_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* path 2 park gates, PARK_P2 high and PARK_N2 low while either late window is open
+XGPPA park_p2_m1 chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPPB park_p2 chpb_late park_p2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPPC park_p2_m2 chnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPPD park_p2 chnb_late park_p2_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPPE park_p2 chpb park_p2_m3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPPF park_p2 chpb_late park_p2_m3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPPG park_p2_m3 chnb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPPH park_p2_m3 chnb_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPNA park_n2_m1 chp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPNB park_n2_m1 chp_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPNC park_n2 chn park_n2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPND park_n2 chn_late park_n2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPNE park_n2 chp park_n2_m2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPNF park_n2_m2 chp_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPNG park_n2 chn park_n2_m3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPNH park_n2_m3 chn_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+
 * path 2 steering, CHP sinks from ca2 and sources into cb2
-XSP2A cb2 chp_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XSP2B ca2 chn_low src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XSN2A ca2 chp_high snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSN2B cb2 chn_high snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSP2A cb2 chp_low2 src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSP2B ca2 chn_low2 src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XSN2A ca2 chp_high2 snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSN2B cb2 chn_high2 snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * parking on vcm, one switch a side as on path 1
-XSP2P vcm park_p src2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 as=0.232 ad=0.232 ps=2.18 pd=2.18
-XSN2P vcm park_n snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSP2P vcm park_p2 src2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 as=0.232 ad=0.232 ps=2.18 pd=2.18
+XSN2P vcm park_n2 snk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * path 1 dump, about 200 ohm at ss
 * The NMOS matches the PMOS width so that their overlap charge cancels when the
@@ -179,4 +236,14 @@ Cw13 clr_low vss 10f
 Cw14 clr_high vss 8f
 Cw15 park_p vss 3f
 Cw16 park_n vss 3f
+Cw17 chp_late vss 1f
+Cw18 chpb_late vss 1f
+Cw19 chn_late vss 1f
+Cw20 chnb_late vss 1f
+Cw21 chp_low2 vss 2f
+Cw22 chp_high2 vss 2f
+Cw23 chn_low2 vss 2f
+Cw24 chn_high2 vss 2f
+Cw25 park_p2 vss 2f
+Cw26 park_n2 vss 2f
 .ends ccsw
