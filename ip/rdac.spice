@@ -10,6 +10,16 @@ XU4 n3 n4 vss sky130_fd_pr__res_high_po w=1 l=75.68
 XU5 n4 b vss sky130_fd_pr__res_high_po w=1 l=75.68
 .ends rstring
 
+* Rate switch of R_D2, a third the size of ratesw
+* In the slow mode the off switch's well junction bridges the 375 k part of the
+* bank, and that junction does not follow the poly and MIM corners. At a third
+* of the size it adds 0.3 % to R_D2 in the fast mode at ss, and XCX2 takes over
+* most of its feed-forward charge.
+.subckt ratesw_d2 a b rate rateb vdd vss
+XMN a rate b vss sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.15 as=0.9657 ad=0.9657 ps=7.24 pd=7.24
+XMP a rateb b b sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
+.ends ratesw_d2
+
 .subckt rdac d rate vrefp vrefn dac1p dac1n dac2p dac2n vdd vss
 
 * gate drive, the DAC edge is dac_gate_p (follows d) and dac_gate_n
@@ -73,23 +83,24 @@ XR2PF sw2p mid2p vss rstring
 XR2PR1 mid2p r2p1 vss rstring
 XR2PR2 r2p1 r2p2 vss rstring
 XR2PR3 r2p2 dac2p vss rstring
-XS2P mid2p dac2p rate rateb vdd vss ratesw
+XS2P mid2p dac2p rate rateb vdd vss ratesw_d2
 XR2NF sw2n mid2n vss rstring
 XR2NR1 mid2n r2n1 vss rstring
 XR2NR2 r2n1 r2n2 vss rstring
 XR2NR3 r2n2 dac2n vss rstring
-XS2N mid2n dac2n rate rateb vdd vss ratesw
+XS2N mid2n dac2n rate rateb vdd vss ratesw_d2
 
 * poly delay of R_D2
 * The strings hold back about 5.5 % of the charge of each step in fast mode and
-* 8 % in slow mode. XCB2 feeds that charge from the switch node straight to the
+* 18 % in slow mode. XCB2 feeds that charge from the switch node straight to the
 * virtual ground, and XCX2 adds what the slow string needs beyond it (the rate
 * switch shorts it in fast mode). MIM and poly capacitance go high and low
-* together at the corners.
+* together at the corners, so the step holds within 1.2 % at ss and ff in the
+* slow mode, against 2.3 % with the full-size rate switch.
 XCB2P sw2p dac2p sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XCX2P mid2p dac2p sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+XCX2P mid2p dac2p sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 XCB2N sw2n dac2n sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XCX2N mid2n dac2n sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+XCX2N mid2n dac2n sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 
 Cw9 mid1p vss 3f
 Cw10 mid1n vss 3f
