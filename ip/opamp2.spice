@@ -7,8 +7,9 @@ XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8
 XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * Input pair. Its offset sits on VG2 and moves path 2's dump charge by about
-* 0.25 % per mV, so the pair is four times the area of a plain design. The width
-* also keeps it near weak inversion for the gm that sets the VG2 error.
+* 0.25 % per mV, so pair and loads are sized for an offset sigma near 0.9 mV.
+* The width also keeps the pair near weak inversion for the gm that sets the
+* VG2 error.
 XM1 o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=1 as=41.76 ad=41.76 ps=288.58 pd=288.58
 XM2 o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=1 as=41.76 ad=41.76 ps=288.58 pd=288.58
 
@@ -34,8 +35,8 @@ XM8 outn ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 
 * C_C is about 0.95 pF, which puts the loop near 95 MHz in the fast mode. The
 * VG2 error that follows every current into C2 falls with that frequency.
 * R_Z is 1.06 k, close to 1/gm of the output stage in the slow mode (1.15 k),
-* so the slow loop no longer has its zero low in the right half-plane. A larger
-* R_Z flattens the fast loop at ss until it crosses far too high.
+* which keeps the slow loop's zero far out. A larger R_Z flattens the fast loop
+* at ss until it crosses far too high.
 XRZ1 o1p zp vss sky130_fd_pr__res_high_po w=5 l=15
 XRZ2 o1n zn vss sky130_fd_pr__res_high_po w=5 l=15
 XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
@@ -59,7 +60,7 @@ XCS2 outn cms sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * Error amplifier, tail 2 x IB. Each diode carries 20 uA at the loads' L, so
 * the loads mirror 31 uA from it and cmc keeps a low impedance. The pair is
-* long enough to hold the CM loop gain down with the smaller C_C.
+* long to hold the CM loop gain down, because C_C compensates that loop too.
 XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM1 cmc cms tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM2 ref vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
