@@ -153,3 +153,48 @@ anti-lock pull-downs of the first op-amp moved its output common mode from 0.89 
 0.76 V at ff and broke the slow-mode operating point, and NMOS mirror units of
 twice the area slowed the start-up of the compensation, so neither was kept
 (doc/attempts/noise_fast-1.md to -3.md).
+
+## Path 2 follows opamp2's loop speed and offset
+
+On the core bench with the 8-cycle pattern, path 2's change cycles read up to
+1.6 % off at tt and up to 3.75 % over 8 mismatch samples, while path 1 stayed
+within 0.3 % (signoff sim core, tt, eld 0.1 and 0.5, fast mode). The second
+integrator's loop crossed at only about 45 MHz, so VG2 carried an error of
+I C_C/(C2 gm1) for every current into C2. Its per-cycle mean followed the first
+integrator's output by about 19 mV/V and the decision by about +-5 mV. At the end
+of every dump C_C2 sits at that error, which costs 0.26 % of the NRZ charge per mV,
+and the DAC adds 0.1 % per mV. Opamp2's offset, 2.0 mV sigma, acts the same way.
+The wider path 2 units had been making up for the loss at tt. Opamp2 now has a
+144/1 input pair, longer loads, 0.95 pF of C_C and a CMFB that keeps its phase
+margin with the smaller C_C, so the loop crosses near 95 MHz and the offset sigma
+is 0.9 mV (doc/attempts/charge_error_mismatch-1.md and -2.md).
+
+## Opamp2 CMFB tail at the edge of saturation
+
+With a CMFB pair of 2/1 to hold the CM loop gain down, the pair needed so much
+gate drive that the CMFB tail was left with 12 mV above its saturation voltage
+at tt and 4 mV at ss, and the output common mode sat 25 mV above VCM at tt and
+31 mV at ss
+(operating point of the stab deck). A 4/1 pair still keeps pm_cmfb above 60 degrees
+and leaves the tail 56 mV of margin at ss, with the common mode within 6 mV.
+
+## Path 2 surplus at ss in the fast mode
+
+The control generator's window outlasts the DAC delay by 0.25 to 0.35 ns at tt,
+0.69 to 0.80 ns at ss and 0.13 to 0.20 ns at ff (core deck by hand, delay 0.5,
+fast mode). Path 1 reads within 0.3 % at tt with that window, so its own
+switching takes about that much, but path 2's hardly does. Once opamp2 stopped
+losing charge, path 2 read 5.3 % at ss in the fast mode
+at both delays. Path 2 now opens its window about 0.17 ns late at tt through its
+own gates in ccsw. That delay grows only 1.8 times at ss, so path 2 still reads
+about 3 % over there (doc/attempts/charge_error_mismatch-3.md). The rest belongs
+to the control generator's delay chains.
+
+## R_D2 rate switch junction in the slow mode
+
+In the slow mode the off rate switch of R_D2 bridges the 375 k part of the bank
+with its well junction. That junction returned about 9.5 % of the step's charge
+early, half of what the poly held back, and it does not follow the cap corners
+the way the poly and the MIM do. On ideal virtual grounds path 2's step came
+2.3 % late at ss and 1.7 % early at ff. R_D2 now has its own rate switch at a
+third of the size, and XCX2 takes over the rest (doc/attempts/charge_error_mismatch-4.md).
