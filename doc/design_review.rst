@@ -146,8 +146,13 @@ come from the second review and rows 15 to 22 from the third.
      - R_D2 is a plain bank of 25 k units from the full reference swing, with
        two small MIM capacitors a side that feed the charge held back by the
        poly capacitance straight to the virtual ground. That showed a 2 to 3 %
-       shortfall of path 2's compensation, which the T had hidden, so path 2's
-       charge units are 1.5 % wider and it parks on one switch a side.
+       shortfall of path 2's compensation, which the T had hidden. VG2 still
+       carried opamp2's I C_C/(C2 gm1) error, so path 2's change cycles
+       followed the first integrator's output. Opamp2 now has a 144/1 input
+       pair and 0.95 pF of C_C, its loop crosses near 95 MHz and its offset
+       sigma fell from 2.0 to 0.9 mV. Path 2 opens its window about 0.17 ns
+       late through its own gates, its units are 0.75 % wider, and R_D2 has a
+       rate switch a third the size of the others.
      - core charge2_err_pct at every point
    * - 17
      - The trapezoidal rule rings on path 2's port current, and gear moves
@@ -192,7 +197,8 @@ come from the second review and rows 15 to 22 from the third.
        testbench and hand-drawn drivers outside the control generator. The
        planted fault aims at one charge point of its own row
        (charge_error_typical) instead of all 18. .ci/run prints the CPU time
-       of its runs.
+       of its runs, 143.5 CPU-minutes on a2470b0, so ci_cpu_minutes stays in
+       signoff/pending.
      - .ci/run
    * - 21
      - Goals on eld_frac and charge_skew_pct saw no figure, because goals read

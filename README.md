@@ -25,7 +25,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 ## Results
 
 All figures are from the schematic with estimated wire loads, from one run of
-`.ci/run` (signoff run signoff/ctdsm.toml) on commit 2a4db50. Corners are tt
+`.ci/run` (signoff run signoff/ctdsm.toml) on commit a2470b0. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 The noise figures are estimates from .noise at 85 C with the compensation counted.
 Every loop and core run reached its delay within 0.02 of a period, or it would have
@@ -33,42 +33,45 @@ stopped with an error.
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.258 | 0.242 | 0.250 | yes |
-| int1_peak | 0.6 V | 0.348 | 0.269 | 0.481 | yes |
-| int2_peak | 0.6 V | 0.164 | 0.117 | 0.236 | yes |
-| slow_mean | 0.22 to 0.28 FS | 0.234 |  |  | yes |
-| power_fast | 6 mW | 3.16 |  |  | yes |
-| power_slow | 1.6 mW | 0.81 |  |  | yes |
-| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 2.90 | 4.48 | 3.98 | yes |
-| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 5.19 |  |  | no |
-| charge_error_eld60 (stretch) | 5 % | 2.76 | 9.06 | 3.81 | no |
-| noise_fast (estimate) | 50 uV | 142.5 | 154.8 | 123.1 | no |
-| noise_slow (estimate) | 50 uV | 180.8 | 192.5 | 159.8 | no |
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.258 | 0.258 | 0.250 | yes |
+| int1_peak | 0.6 V | 0.338 | 0.267 | 0.453 | yes |
+| int2_peak | 0.6 V | 0.165 | 0.119 | 0.234 | yes |
+| slow_mean | 0.22 to 0.28 FS | 0.211 |  |  | no |
+| power_fast | 6 mW | 3.21 |  |  | yes |
+| power_slow | 1.6 mW | 0.82 |  |  | yes |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 1.60 | 3.38 | 2.36 | yes |
+| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 2.58 |  |  | yes |
+| charge_error_eld60 (stretch) | 5 % | 1.15 | 9.92 | 2.21 | no |
+| noise_fast (estimate) | 50 uV | 142.5 | 154.7 | 123.6 | no |
+| noise_slow (estimate) | 50 uV | 180.7 | 192.6 | 160.4 | no |
 | pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | yes |
-| ugf_int1 (fast) | 60 MHz | 79.9 | 89.5 | 76.2 | yes |
+| ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | yes |
 | pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | yes |
-| pm_int2 (worse mode) | 55 deg | 76.7 | 79.7 | 75.2 | yes |
+| pm_int2 (worse mode) | 55 deg | 63.6 | 68.8 | 60.4 | yes |
 | pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | yes |
 | sndr_fast, sndr_slow, model_gap | | | | | model not built |
 | logic_bench, logic_reset | | | | | logic bench not built |
 
-bit_mean_tt, the same figure held at tt alone, reads 0.258. The core testbench
-also prints, per path, the mean charge of each kind of change cycle. At tt and a
-delay of half a period they read as follows (percent of the NRZ charge, same run).
+bit_mean_tt, the same figure held at tt alone, reads 0.258, and
+charge_error_typical, the one point of charge_error that the planted fault aims
+at (tt, delay 0.5, fast mode), reads 1.20 %. The core testbench also prints, per
+path, the mean charge of each kind of change cycle. At tt and a delay of half a
+period they read as follows (percent of the NRZ charge, same run).
 
 | Path, mode | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
 |---|---|---|---|---|
-| 1, fast | 99.66 | 99.63 | -99.92 | -99.25 |
-| 2, fast | 100.36 | 97.72 | -101.34 | -100.60 |
-| 1, slow | 101.09 | 100.70 | -101.54 | -101.54 |
-| 2, slow | 100.15 | 97.64 | -101.34 | -101.51 |
+| 1, fast | 99.82 | 99.74 | -100.21 | -100.23 |
+| 2, fast | 100.09 | 100.12 | -99.73 | -98.80 |
+| 1, slow | 101.13 | 101.12 | -101.19 | -101.14 |
+| 2, slow | 100.07 | 100.30 | -99.40 | -98.44 |
 
-Path 2's rising changes after a change return 2.6 % less than its isolated rising
-changes at tt, and runs by hand at ss and ff (delay 0.5) show a gap of about 3 %.
-That gap is what sends one mismatch sample over 5 %, and its cause is not found
-yet. The planted fault (tests/faults/half_charge_current.patch, path 1's charge
-current at IB3 instead of 2 IB3) is caught: signoff's faults check passed in the
-same run.
+The charge rows hold at every point with at least 1.6 % of margin, and in every
+mismatch sample. The worst point is path 1 at ss in the fast mode. slow_mean reads
+0.211 FS, below its 0.22 FS limit, since the opamp2, path 2 and R_D2 changes that
+closed the charge rows. Each of those changes alone leaves it between 0.234 and
+0.242 FS (loop_slow at tt, runs by hand), and the cause is not found yet. The
+planted fault (tests/faults/half_charge_current.patch, path 1's charge current at
+IB3 instead of 2 IB3) is caught: signoff's faults check passed in the same run.
 
 ## How it works
 
@@ -126,14 +129,14 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 | Block | File | Contents |
 |---|---|---|
 | opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1 |
-| opamp2 | ip/opamp2.spice | the same topology, smaller, bias from IB2, wide long input pair and weak anti-lock pull-downs against noise |
+| opamp2 | ip/opamp2.spice | the same topology, bias from IB2, a 144/1 input pair and 0.95 pF of Miller capacitance so that its loop crosses near 95 MHz and VG2 stays small, weak anti-lock pull-downs |
 | strongarm | ip/strongarm.spice | StrongARM comparator |
 | srlatch | ip/srlatch.spice | push-pull SR latch with keeper, after low-threshold input inverters |
 | clg | ip/clg.spice | control generator of sky130_fd_sc_hd cells, with a replica of the DAC driver on D and two MIM-loaded inverter chains that delay the window |
-| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering switches with one park switch a side, dump and clear switches for both paths, hand-drawn local drivers |
+| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering switches with one park switch a side, dump and clear switches for both paths, hand-drawn local drivers; path 2 has its own gates that open its window about 0.17 ns late at tt |
 | qcore | ip/qcore.spice | strongarm, srlatch, clg and ccsw |
 | ccnet | ip/ccnet.spice | C_C1 = 1.6 pF, C_C2 = 0.32 pF (kit MIM), R_C1 and R_C2 (res_high_po) |
-| rdac | ip/rdac.spice | NRZ resistor DAC for both paths with rate banks, R_D2 as a plain bank of 25 k units with MIM feed-forward for its poly delay, hand-drawn gate driver |
+| rdac | ip/rdac.spice | NRZ resistor DAC for both paths with rate banks, R_D2 as a plain bank of 25 k units with MIM feed-forward for its poly delay and a rate switch a third the size of the others, hand-drawn gate driver |
 | ratesw | ip/ratesw.spice | rate switch used by every resistor bank |
 | ctdsm | ip/ctdsm.spice | banks, C1, C2, integrator networks, loop filter and top level |
 
@@ -239,12 +242,11 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
-`.ci/run` took 22.6 minutes of wall time and 165.3 CPU-minutes on 8 cores on
-commit 2a4db50 (SIGNOFF OPEN), and 184.2 CPU-minutes on commit a4a0ebf with other
-work sharing the machine. That is above the 120 CPU-minutes the project allows, so
-a two-core machine needs 85 to 95 minutes of its 120. The core bench runs 55 times
-at about 2 CPU-minutes (18 of them for the planted fault), and each loop bench run
-takes 12 to 15.
+`.ci/run` took 26.6 minutes of wall time and 143.5 CPU-minutes on 8 cores on
+commit a2470b0 (SIGNOFF OPEN), with two more simulations of other work sharing the
+machine. That is above the 120 CPU-minutes the project allows. The core bench runs
+38 times at about 2 CPU-minutes (one of them for the planted fault), and the four
+loop runs take about 15 each.
 
 ## Known behaviour
 
@@ -258,15 +260,12 @@ core points include it, and path 1 reads within 2.3 % there.
 
 ## Open items
 
-signoff/pending is the list. In short: one of the 16 mismatch samples of the
-charge row misses 5 % on path 2, the noise estimate misses 50 uV by a factor of
-about three at every corner once the compensation core is counted (out of reach
-with this way of charging C_C after three recorded attempts), path 2 misses the
-charge row at one crossed corner, the core testbench's time step is not fine
-enough for the convergence bound, CI takes more CPU time than the 120 minutes
-the project allows, and the model, the agreement bench,
-the logic bench, the qcore layout and three of the four planted faults are not
-built yet.
+signoff/pending is the list. In short: the noise estimate misses 50 uV by a
+factor of about three at every corner once the compensation core is counted (out
+of reach with this way of charging C_C after three recorded attempts), slow_mean
+reads 0.211 FS since the path 2 changes, CI takes more CPU time than the 120
+minutes the project allows, and the model, the agreement bench, the logic bench,
+the qcore layout and three of the four planted faults are not built yet.
 
 A lower noise needs the compensation's own noise, mostly R_B's white noise
 mirrored into both charge sources, out of the band. Its sign follows the direction

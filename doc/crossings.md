@@ -4,9 +4,9 @@ The specification's corners pair slow transistors with low supply, cold and high
 and C, and fast transistors with high supply, hot and low R and C. The runs below
 cross those pairings once, outside CI, with the shortest benches of every block:
 the core at a delay of half a period in both modes, the stability bench and the
-noise estimate (at 85 C, as in its rows). They come from `make crossings` on the
-design of the commit that added this page, one corner a folder, and the
-configuration is bench/crossings.toml.
+noise estimate (at 85 C, as in its rows). They were run at commit a0c17ed (the design merged into main at 1c7d64e) with the
+commands of `make crossings`, one corner a folder, and the configuration is
+bench/crossings.toml.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -22,37 +22,38 @@ The worst cycle of each path against its own NRZ charge, in percent (limit 5).
 
 | Crossing | eld_frac fast | path 1 fast | path 2 fast | eld_frac slow | path 1 slow | path 2 slow |
 |---|---|---|---|---|---|---|
-| ff_lowv_hot | 0.500 | 2.13 | 3.59 | 0.499 | 0.60 | 5.08 |
-| tt_rc_high | 0.500 | 1.34 | 1.74 | 0.499 | 1.86 | 3.83 |
-| tt_rc_low | 0.500 | 1.30 | 2.86 | 0.502 | 0.82 | 3.50 |
-| ss_rc_low | 0.501 | 2.28 | 3.11 | 0.495 | 1.10 | 2.82 |
-| ff_rc_high | 0.500 | 2.24 | 2.50 | 0.501 | 2.06 | 4.62 |
+| ff_lowv_hot | 0.503 | 1.16 | 1.98 | 0.502 | 0.35 | 2.34 |
+| tt_rc_high | 0.504 | 0.44 | 0.66 | 0.503 | 1.55 | 1.51 |
+| tt_rc_low | 0.500 | 0.60 | 1.85 | 0.503 | 0.52 | 1.19 |
+| ss_rc_low | 0.502 | 2.32 | 1.12 | 0.501 | 0.35 | 1.60 |
+| ff_rc_high | 0.501 | 0.85 | 0.73 | 0.501 | 1.88 | 0.84 |
 
-Path 2 misses the row at fast transistors with low supply in the slow mode
-(5.08 %). That case stands in signoff/pending as crossing_ff_lowv_hot.
+Every point holds with at least 2.6 % of margin. Before opamp2 and path 2 were
+reworked, path 2 read 5.08 % at ff_lowv_hot in the slow mode.
 
 ## Stability
 
 | Crossing | pm_int1 (deg) | ugf_int1 (MHz) | pm_int1_slow (deg) | pm_int2 (deg) | pm_cmfb (deg) |
 |---|---|---|---|---|---|
-| ff_lowv_hot | 78.5 | 69.6 | 63.9 | 76.2 | 61.0 |
-| tt_rc_high | 84.8 | 74.1 | 66.9 | 77.6 | 65.4 |
-| tt_rc_low | 75.5 | 86.6 | 61.9 | 75.8 | 59.5 |
-| ss_rc_low | 77.9 | 103.2 | 64.7 | 77.5 | 62.8 |
-| ff_rc_high | 82.7 | 64.6 | 65.8 | 76.7 | 63.5 |
+| ff_lowv_hot | 78.5 | 69.6 | 63.9 | 63.3 | 61.7 |
+| tt_rc_high | 84.8 | 74.1 | 66.9 | 66.5 | 65.4 |
+| tt_rc_low | 75.5 | 86.7 | 61.9 | 60.6 | 59.6 |
+| ss_rc_low | 77.9 | 103.2 | 64.7 | 61.9 | 62.7 |
+| ff_rc_high | 82.7 | 64.6 | 65.8 | 65.6 | 64.2 |
 
-Every row holds. The lowest unity-gain frequency of the first integrator comes with
-fast transistors and high R and C (64.6 MHz against 60 MHz).
+Every row holds. The faster opamp2 took pm_int2 from 76 to 78 degrees down to 61 to
+67, and the slow mode sets it. The lowest unity-gain frequency of the first
+integrator comes with fast transistors and high R and C (64.6 MHz against 60 MHz).
 
 ## Noise at 85 C (estimates)
 
 | Crossing | fast filter | fast comp | fast kT/C | vn_fast_uv | slow filter | slow comp | slow kT/C | vn_slow_uv |
 |---|---|---|---|---|---|---|---|---|
-| ff_lowv_hot | 46.6 | 139.6 | 30.3 | 150.2 | 45.1 | 181.0 | 29.7 | 188.8 |
-| tt_rc_high | 49.1 | 147.3 | 33.4 | 158.9 | 48.2 | 190.4 | 33.3 | 199.2 |
-| tt_rc_low | 39.3 | 114.2 | 23.0 | 123.0 | 41.0 | 164.1 | 25.0 | 171.0 |
-| ss_rc_low | 40.6 | 117.4 | 24.0 | 126.5 | 38.8 | 154.9 | 23.5 | 161.4 |
-| ff_rc_high | 47.6 | 142.6 | 32.3 | 153.7 | 46.7 | 184.7 | 32.1 | 193.2 |
+| ff_lowv_hot | 44.6 | 134.6 | 29.1 | 144.8 | 43.7 | 176.7 | 28.9 | 184.3 |
+| tt_rc_high | 48.1 | 145.4 | 33.0 | 156.6 | 47.1 | 187.9 | 32.8 | 196.5 |
+| tt_rc_low | 40.8 | 119.5 | 24.3 | 128.6 | 39.5 | 159.1 | 24.1 | 165.7 |
+| ss_rc_low | 40.1 | 116.8 | 23.9 | 125.7 | 38.7 | 155.0 | 23.6 | 161.5 |
+| ff_rc_high | 47.3 | 142.9 | 32.4 | 154.0 | 46.3 | 185.0 | 32.2 | 193.4 |
 
 All figures are in uV rms, input-referred. The noise rows miss at every corner as
 they do at the specification's own corners.

@@ -169,9 +169,9 @@ the core deck by hand at that point). `make convergence` then moves charge_err_p
 ## Path 2 charge follows the first integrator
 
 Path 2's change cycles depend on where the first integrator's output is when they
-come. The mean of VG2 over a cycle follows that output at about 34 mV per volt,
-which is the I Cc/(C2 gm1) error of opamp2 with the current of R_12 flowing in, and
-path 2's DAC current moves by 1 % per 5 mV of VG2. Since the direction of a change
+come. The mean of VG2 over a cycle follows that output and the decision (about
+19 mV per volt and +-5 mV, next note), which is the I Cc/(C2 gm1) error of opamp2
+with the currents of R_12 and R_D2 flowing in, and path 2's charge moves with VG2. Since the direction of a change
 goes with the integrators' state, rising and falling changes come out unequal, and
 the class figures depend on the comparator pattern. At tt, delay 0.5, fast mode
 (reltol 1e-4 in the measured part) path 2's rising change after a change read
@@ -181,7 +181,8 @@ opamp2 replaced by a near-ideal amplifier, path 2 read 100.99, 100.98, -101.30 a
 mode, against 100.81, 100.96, -99.09 and -96.77 % with opamp2 (runs of the core deck
 by hand). The 8-cycle pattern was taken for its length, since it measures one period
 in 8 cycles instead of 12. It does not read lower everywhere: at ss, delay 0.3, fast
-mode path 2 reads 5.06 %, where the worst ss point read 4.48 % before.
+mode path 2 reads 5.06 %, where the worst ss point read 4.48 % before. The next
+three notes hold what was changed for it.
 
 ## Path 2 follows opamp2's loop speed and offset
 
