@@ -102,3 +102,10 @@ it within the limit (loop_slow at tt, one change on the base commit at a time):
 The first integrator's differential output moved by only 0.08 V between the start
 and the end of the measured window (0.06 V on the base), which accounts for less
 than 0.003 FS of the mean, so the shift is not the end state of the integrator.
+
+The loop decks run the trapezoidal rule. The same loop_slow deck by hand with
+method=gear added to its options reads 0.2500 with this design and 0.2422 on the
+base commit, so the 0.211 comes from the integration method, which the core
+testbench already showed to misplace 1 to 2 % of a change cycle's charge. The
+bench is left as it is here, and slow_mean stands missed on the schematic with
+the trapezoidal rule.
