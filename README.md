@@ -68,8 +68,10 @@ period they read as follows (percent of the NRZ charge, same run).
 The charge rows hold at every point with at least 1.6 % of margin, and in every
 mismatch sample. The worst point is path 1 at ss in the fast mode. slow_mean reads
 0.211 FS, below its 0.22 FS limit, since the opamp2, path 2 and R_D2 changes that
-closed the charge rows. Each of those changes alone leaves it between 0.234 and
-0.242 FS (loop_slow at tt, runs by hand), and the cause is not found yet. The
+closed the charge rows. The same loop_slow deck with gear reads 0.250 FS (0.242 FS
+before those changes, runs by hand), so the loop decks' trapezoidal rule is not
+accurate enough for that figure. Gear would cost about 27 CPU-minutes a loop run
+against 15, and the loop decks still run the trapezoidal rule. The
 planted fault (tests/faults/half_charge_current.patch, path 1's charge current at
 IB3 instead of 2 IB3) is caught: signoff's faults check passed in the same run.
 
@@ -263,7 +265,8 @@ core points include it, and path 1 reads within 2.3 % there.
 signoff/pending is the list. In short: the noise estimate misses 50 uV by a
 factor of about three at every corner once the compensation core is counted (out
 of reach with this way of charging C_C after three recorded attempts), slow_mean
-reads 0.211 FS since the path 2 changes, CI takes more CPU time than the 120
+reads 0.211 FS under the loop decks' trapezoidal rule (0.250 FS with gear, by
+hand), CI takes more CPU time than the 120
 minutes the project allows, and the model, the agreement bench, the logic bench,
 the qcore layout and three of the four planted faults are not built yet.
 

@@ -228,3 +228,15 @@ early, half of what the poly held back, and it does not follow the cap corners
 the way the poly and the MIM do. On ideal virtual grounds path 2's step came
 2.3 % late at ss and 1.7 % early at ff. R_D2 now has its own rate switch at a
 third of the size, and XCX2 takes over the rest (doc/attempts/charge_error_mismatch-4.md).
+
+## slow_mean under the trapezoidal rule
+
+After the path 2 changes loop_slow read a bitstream mean of 0.211 FS at tt, below
+the 0.22 FS limit, while each change alone left it between 0.234 and 0.242 FS. The
+end state of the first integrator accounts for less than 0.003 FS. The same deck
+with gear reads 0.250 FS with this design and 0.242 FS on the design before it
+(loop_slow at tt, runs by hand), so the trapezoidal rule of the loop decks is not
+accurate enough for this figure, as it was not for the core's charges. Gear cost
+about 27 CPU-minutes a loop run against 15, which CI's budget can't take yet, so
+the loop decks still run the trapezoidal rule and slow_mean stands missed
+(doc/attempts/charge_error_mismatch-4.md).
