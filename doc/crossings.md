@@ -70,6 +70,8 @@ reltol 1e-3 until the trims are done and 3e-4 in the measured part.
 | step tper/50, reltol 1e-4 | 0.305 | 1.566 | 1.566 |
 
 charge_err_pct moved by 0.02 %, within the 0.2 % the testbench must hold, and no
-class figure of either path moved by more than 0.07 % (commit 5f783b8). Before the
+class figure of either path moved by more than 0.07 % (commit 5f783b8). On the
+design of a2470b0 the same comparison read 1.201 against 1.198 % (path 1 0.261
+against 0.264 %). Before the
 tolerance was tightened, the same comparison moved charge_err_pct by 0.29 % and
 path 1's falling changes after a change by 0.8 %.
