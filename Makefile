@@ -32,6 +32,8 @@ crossings:
 # One core point again with half the time step and reltol 1e-4 throughout. Its
 # charge_err_pct must stay within 0.2 % of the normal run's.
 CONVERGENCE := build/convergence
+# the core bench post's window, as in signoff/ctdsm.toml
+CORE_CYCLES := --start 8 --pattern 8
 
 convergence:
 	signoff sim $(CONFIG) core --corner tt --samples 0 --at eld=0.5 --at rate=1 -j 1
@@ -45,8 +47,8 @@ convergence:
 	grep -q 'reltol=1e-4' $(CONVERGENCE)/run.sp && grep -q ' steps=50' $(CONVERGENCE)/run.sp
 	grep -q 'measure_reltol = 1e-4' $(CONVERGENCE)/run.sp
 	cd $(CONVERGENCE) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat --start 8 --pattern 8 | grep err_pct
-	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat --start 8 --pattern 8 | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat $(CORE_CYCLES) | grep err_pct
+	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat $(CORE_CYCLES) | grep err_pct
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
