@@ -197,7 +197,7 @@ come from the second review and rows 15 to 22 from the third.
        testbench and hand-drawn drivers outside the control generator. The
        planted fault aims at one charge point of its own row
        (charge_error_typical) instead of all 18. .ci/run prints the CPU time
-       of its runs, 143.5 CPU-minutes on a2470b0, so ci_cpu_minutes stays in
+       of its runs, 144.5 CPU-minutes on 3cac476, so ci_cpu_minutes stays in
        signoff/pending.
      - .ci/run
    * - 21

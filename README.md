@@ -244,9 +244,9 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
-`.ci/run` took 26.6 minutes of wall time and 143.5 CPU-minutes on 8 cores on
-commit a2470b0 (SIGNOFF OPEN), with two more simulations of other work sharing the
-machine. That is above the 120 CPU-minutes the project allows. The core bench runs
+`.ci/run` took 19.7 minutes of wall time and 144.5 CPU-minutes on an otherwise
+idle 8-core machine on commit 3cac476 (SIGNOFF OPEN, the same figures as the run on
+a2470b0 with other work sharing the machine, 143.5 CPU-minutes). That is above the 120 CPU-minutes the project allows. The core bench runs
 38 times at about 2 CPU-minutes (one of them for the planted fault), and the four
 loop runs take about 15 each.
 
