@@ -29,8 +29,8 @@ crossings:
 	  signoff sim bench/crossings.toml noise --corner $$corner | tee build/crossings/noise_$$corner.log; \
 	done
 
-# One core point again with half the time step and reltol 1e-4 throughout. Its
-# charge_err_pct must stay within 0.2 % of the normal run's.
+# One core point again with half the time step, reltol 1e-4 throughout and no
+# device bypass. Its charge_err_pct must stay within 0.2 % of the normal run's.
 CONVERGENCE := build/convergence
 # the core bench post's window, as in signoff/ctdsm.toml
 CORE_CYCLES := --start 8 --pattern 8
@@ -42,10 +42,10 @@ convergence:
 	cp build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/cells.spice $(CONVERGENCE)/
 	cp build/signoff/ctdsm.sim.core/spice/.spiceinit $(CONVERGENCE)/
 	sed -e 's/reltol=1e-3/reltol=1e-4/' -e 's/measure_reltol = 3e-4/measure_reltol = 1e-4/' \
-	  -e 's/ steps=25/ steps=50/' \
+	  -e 's/ steps=25/ steps=50/' -e 's/^\.option bypass=1/.option bypass=0/' \
 	  build/signoff/ctdsm.sim.core/spec/core/tt_eld_0.5_rate_1.0/run.sp > $(CONVERGENCE)/run.sp
 	grep -q 'reltol=1e-4' $(CONVERGENCE)/run.sp && grep -q ' steps=50' $(CONVERGENCE)/run.sp
-	grep -q 'measure_reltol = 1e-4' $(CONVERGENCE)/run.sp
+	grep -q 'measure_reltol = 1e-4' $(CONVERGENCE)/run.sp && grep -q '^.option bypass=0' $(CONVERGENCE)/run.sp
 	cd $(CONVERGENCE) && ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat $(CORE_CYCLES) | grep err_pct
 	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat $(CORE_CYCLES) | grep err_pct

@@ -10,7 +10,16 @@
 .tran {tper/steps} {ncyc*tper}
 .csparam tper={tper} eld={eld} vdd={vdd} ncyc={ncyc} nmeas={nmeas} cla={cl}
 
-.option klu
+* The trapezoidal rule rings step by step on the compensation's port currents.
+* In the slow-mode loop its error acted like an input offset: the bitstream
+* slipped five times in 256 cycles and read 0.211 FS for 0.25 FS. Under gear
+* the pattern of the DC input repeats exactly.
+.option method=gear klu
+
+* Device bypass skips a transistor whose terminal voltages have not moved
+* beyond the tolerances since its last evaluation. It saves about 30 % of a
+* run and moved the core's charge figures by under 0.1 % of the NRZ charge.
+.option bypass=1
 
 * supplies and references ramp together, so start-up is part of every run
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -58,13 +67,18 @@ XDB2 l9 0 0 vb vb d sky130_fd_sc_hd__inv_2
 * Second line at 1.57 times the load, for the slope of the trim. It drives
 * nothing but a copy of the first line's buffer.
 XM1 q m1 vb dstage cl={1.57*cl}
-XM2 m1 m2 vb dstage cl={1.57*cl}
-XM3 m2 m3 vb dstage cl={1.57*cl}
-XM4 m3 m4 vb dstage cl={1.57*cl}
-XM5 m4 m5 vb dstage cl={1.57*cl}
-XM6 m5 m6 vb dstage cl={1.57*cl}
-XM7 m6 m7 vb dstage cl={1.57*cl}
-XM8 m7 m8 vb dstage cl={1.57*cl}
-XMB1 m8 0 0 vb vb m9 sky130_fd_sc_hd__inv_2
+XM2 m1 m2 vm dstage cl={1.57*cl}
+XM3 m2 m3 vm dstage cl={1.57*cl}
+XM4 m3 m4 vm dstage cl={1.57*cl}
+XM5 m4 m5 vm dstage cl={1.57*cl}
+XM6 m5 m6 vm dstage cl={1.57*cl}
+XM7 m6 m7 vm dstage cl={1.57*cl}
+XM8 m7 m8 vm dstage cl={1.57*cl}
+XMB1 m8 0 0 vm vm m9 sky130_fd_sc_hd__inv_2
+
+* The trim turns the second line off once it has its slope, so that its edges
+* cost no timepoints in the measured part. Its first stage stays on, which
+* keeps the load on Q as it was trimmed.
+Vml vm 0 {vdd}
 
 

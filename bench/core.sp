@@ -5,9 +5,6 @@ Compensation core: DAC, quantizer core and network on both real integrators
 .include common.inc
 .param tedge={0.05*tper}
 
-* The trapezoidal rule rings step by step on the port currents, gear does not.
-.option method=gear
-
 * Comparator input pattern, 50 mV differential through 1 k, repeating every
 * 8 cycles with as many ones as zeros: 1 1 0 0 0 1 0 1. It holds each kind of
 * change once (rising or falling, after a change or not), two cycles of steady

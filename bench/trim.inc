@@ -4,6 +4,10 @@
 * on). Each trim needs a decision change in between.
 .control
 set num_threads=1
+
+* The trims only look for edges, so they run at a looser truncation error
+* tolerance than the measured part, with about 40 % fewer timepoints.
+option trtol=20
 let vth = vdd/2
 let target = eld*tper
 let clb = 1.57*cla
@@ -112,9 +116,11 @@ end
 let cltp = cltrim*1e12
 echo "cl_trim_pf = $&cltp"
 
-* A deck that measures charge to a tenth of a percent tightens the tolerance
-* for the measured part alone (measure_reltol), where the trims need no more
-* than the default.
+* Measured part at the default truncation error tolerance, with the second line
+* off. A deck that measures charge to a tenth of a percent also tightens reltol
+* here (measure_reltol), where the trims need no more than the default.
+option trtol=7
+alter vml dc=0
 if $?measure_reltol
   option reltol=$measure_reltol
 end
