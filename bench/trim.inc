@@ -5,9 +5,15 @@
 .control
 set num_threads=1
 
-* The trims only look for edges, so they run at a looser truncation error
-* tolerance than the measured part, with about 40 % fewer timepoints.
-option trtol=20
+* A loop deck runs its trims at a looser truncation error tolerance
+* (trim_trtol), with about 40 % fewer timepoints, since they only look for
+* edges and the loop forgets its start-up. The core deck keeps the default.
+* Its integrators have no loop around them and carry every earlier charge error
+* into the measured cycles. Trims at trtol 20 moved a slow-mode core point by
+* 0.2 %.
+if $?trim_trtol
+  option trtol=$trim_trtol
+end
 let vth = vdd/2
 let target = eld*tper
 let clb = 1.57*cla

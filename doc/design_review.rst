@@ -164,8 +164,9 @@ come from the second review and rows 15 to 22 from the third.
        reltol 3e-4, since at 1e-3 the truncation-error control left the
        figures up to 0.55 % off. make convergence reruns one point with half
        the step and reltol 1e-4 throughout, which moved charge_err_pct by
-       0.02 %.
-     - core; make convergence (doc/crossings.md)
+       0.02 %. The loop testbenches run gear too, since the trapezoidal
+       rule's error slipped loop_slow's bitstream to 0.211 FS.
+     - core; loop_slow; make convergence (doc/crossings.md)
    * - 18
      - The dump leaves C_C at the virtual ground's differential error, about
        6.5 mV at tt, and a change cycle after a change delivers about 1.3 % of
@@ -193,12 +194,12 @@ come from the second review and rows 15 to 22 from the third.
        two cores and 120 minutes.
      - moderate
      - One transient a deck with three trims by alter and resume, an
-       eight-stage delay line, an 8-cycle core pattern, KLU in every transient
-       testbench and hand-drawn drivers outside the control generator. The
-       planted fault aims at one charge point of its own row
+       eight-stage delay line, an 8-cycle core pattern, KLU and device bypass
+       in every transient testbench, loop trims at trtol 20, the second delay
+       line off after the trims, and hand-drawn drivers outside the control
+       generator. The planted fault aims at one charge point of its own row
        (charge_error_typical) instead of all 18. .ci/run prints the CPU time
-       of its runs, 144.5 CPU-minutes on 3cac476, so ci_cpu_minutes stays in
-       signoff/pending.
+       of its runs, CPU_FIGURE.
      - .ci/run
    * - 21
      - Goals on eld_frac and charge_skew_pct saw no figure, because goals read

@@ -172,8 +172,9 @@ is on.
 | noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2; the compensation core held in its charge window, its plate noise weighted by the share of time it reaches the virtual grounds, and kT/C_C added | vn_fast_uv, vn_slow_uv and their filter, comp and ktc parts (estimates) |
 
 In every loop and core deck the delay line is eight kit inverters loaded by
-capacitors, with a second line at 1.57 times the load beside it that drives nothing.
-The deck runs one transient and trims the line three times on the way. It stops
+capacitors, with a second line at 1.57 times the load beside it that drives nothing
+and is turned off after the trims. The deck runs one transient and trims the line
+three times on the way. It stops
 after a decision change (in cycle 5 of the core deck, 11 of the loop decks), puts
 the load on the straight line through both lines' delays, and continues. Two more
 stops at later changes correct the load by secant steps, because the delay of a few
@@ -195,14 +196,17 @@ an even-order distortion, and a difference between changes after a change and
 isolated ones shows a residue carried from one dump to the next. Both go to the
 model, which the worst-cycle figure alone cannot feed.
 
-The core deck runs gear, because the trapezoidal rule rings step by step on the port
-currents, and its time step is a 25th of a period. Once the trims are done it
-tightens reltol from 1e-3 to 3e-4 for the measured part, because the time step
-follows the truncation-error control, which scales with reltol, and at 1e-3 the
-charge figures were off by up to 0.55 %. `make convergence` reruns one point with
-half the step and reltol 1e-4 throughout (doc/crossings.md has the figures). The
-loop decks keep the trapezoidal rule, because their figures are a bitstream mean,
-swings and power.
+Every transient deck runs gear, because the trapezoidal rule rings step by step on
+the compensation's port currents, and in the slow-mode loop its error slipped the
+bitstream as an input offset of about 0.04 FS would. The time step is a 25th of a
+period, and every transient deck takes device bypass, which saves about 30 % of the
+run. Once the trims are done the core deck tightens reltol from 1e-3 to 3e-4 for the
+measured part, because the time step follows the truncation-error control, which
+scales with reltol, and at 1e-3 the charge figures were off by up to 0.55 %.
+`make convergence` reruns one point with half the step, reltol 1e-4 throughout and
+no bypass (doc/crossings.md has the figures). The loop decks run their trims at
+trtol 20, which the core deck cannot, because its integrators have no loop around
+them and keep the charge errors of the start-up.
 
 The stability bench cannot hold the real dump switches closed in an AC analysis,
 since their controls come from latches, so it stands in 200 ohm kit resistors for

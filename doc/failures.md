@@ -166,6 +166,14 @@ trims, for the measured part only, which reads within 0.04 % of reltol 1e-4 (run
 the core deck by hand at that point). `make convergence` then moves charge_err_pct by
 0.02 % (1.547 against 1.566 %).
 
+Device bypass, taken for CI's time, costs the core little accuracy but not none.
+Against reltol 1e-4, half the step and no bypass, it moved charge_err_pct at tt,
+delay 0.5 by 0.03 % in the fast mode and by 0.13 % in the slow mode (1.66
+against 1.53 %). Trims at trtol 20 were tried on the core as well and moved the
+slow-mode point by another 0.2 %, because the core testbench's integrators have no
+loop around them and keep the charge errors of the start-up. The core keeps the
+default trtol throughout (core deck by hand at that point, both ways).
+
 ## Path 2 charge follows the first integrator
 
 Path 2's change cycles depend on where the first integrator's output is when they
@@ -233,10 +241,16 @@ third of the size, and XCX2 takes over the rest (doc/attempts/charge_error_misma
 
 After the path 2 changes loop_slow read a bitstream mean of 0.211 FS at tt, below
 the 0.22 FS limit, while each change alone left it between 0.234 and 0.242 FS. The
-end state of the first integrator accounts for less than 0.003 FS. The same deck
-with gear reads 0.250 FS with this design and 0.242 FS on the design before it
-(loop_slow at tt, runs by hand), so the trapezoidal rule of the loop decks is not
-accurate enough for this figure, as it was not for the core's charges. Gear cost
-about 27 CPU-minutes a loop run against 15, which CI's budget can't take yet, so
-the loop decks still run the trapezoidal rule and slow_mean stands missed
-(doc/attempts/charge_error_mismatch-4.md).
+bitstream shows why. Its running sum against 0.25 FS stepped down by two, five
+times in the 256 measured cycles, and stayed flat in between, so the trapezoidal
+rule's error acted like an input offset of about 0.04 FS. Under gear the pattern
+of the DC input repeats exactly, and the mean reads 0.250 or 0.242 FS depending
+only on where the 256-cycle window starts in that pattern. A damped trapezoidal
+rule (xmu 0.45 and 0.3) still slipped and read 0.242 and 0.234 FS, and gear at
+trtol 20 slipped the other way, 0.273 FS (loop_slow at tt, runs by hand).
+
+The loop decks now run gear like the core deck. Gear alone cost about 27
+CPU-minutes a loop run against 15, so every transient deck also takes device
+bypass, the loop decks run their trims at trtol 20, and the second delay line is
+turned off once the trims have its slope. A loop run then costs about 17
+CPU-minutes. loop_slow reads 0.242 FS with an unbroken pattern.
