@@ -199,7 +199,8 @@ come from the second review and rows 15 to 22 from the third.
        line off after the trims, and hand-drawn drivers outside the control
        generator. The planted fault aims at one charge point of its own row
        (charge_error_typical) instead of all 18. .ci/run prints the CPU time
-       of its runs, CPU_FIGURE.
+       of its runs, 115.9 CPU-minutes on b405773, within the 120 the
+       project allows.
      - .ci/run
    * - 21
      - Goals on eld_frac and charge_skew_pct saw no figure, because goals read

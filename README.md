@@ -25,7 +25,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 ## Results
 
 All figures are from the schematic with estimated wire loads, from one run of
-`.ci/run` (signoff run signoff/ctdsm.toml) on commit a2470b0. Corners are tt
+`.ci/run` (signoff run signoff/ctdsm.toml) on commit b405773. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 The noise figures are estimates from .noise at 85 C with the compensation counted.
 Every loop and core run reached its delay within 0.02 of a period, or it would have
@@ -33,15 +33,15 @@ stopped with an error.
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.258 | 0.258 | 0.250 | yes |
-| int1_peak | 0.6 V | 0.338 | 0.267 | 0.453 | yes |
-| int2_peak | 0.6 V | 0.165 | 0.119 | 0.234 | yes |
-| slow_mean | 0.22 to 0.28 FS | 0.211 |  |  | no |
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.242 | 0.250 | yes |
+| int1_peak | 0.6 V | 0.334 | 0.271 | 0.462 | yes |
+| int2_peak | 0.6 V | 0.163 | 0.120 | 0.241 | yes |
+| slow_mean | 0.22 to 0.28 FS | 0.242 |  |  | yes |
 | power_fast | 6 mW | 3.21 |  |  | yes |
 | power_slow | 1.6 mW | 0.82 |  |  | yes |
-| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 1.60 | 3.38 | 2.36 | yes |
-| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 2.58 |  |  | yes |
-| charge_error_eld60 (stretch) | 5 % | 1.15 | 9.92 | 2.21 | no |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 1.66 | 3.41 | 2.38 | yes |
+| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 2.53 |  |  | yes |
+| charge_error_eld60 (stretch) | 5 % | 1.16 | 9.94 | 2.23 | no |
 | noise_fast (estimate) | 50 uV | 142.5 | 154.7 | 123.6 | no |
 | noise_slow (estimate) | 50 uV | 180.7 | 192.6 | 160.4 | no |
 | pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | yes |
@@ -52,26 +52,24 @@ stopped with an error.
 | sndr_fast, sndr_slow, model_gap | | | | | model not built |
 | logic_bench, logic_reset | | | | | logic bench not built |
 
-bit_mean_tt, the same figure held at tt alone, reads 0.258, and
+bit_mean_tt, the same figure held at tt alone, reads 0.242, and
 charge_error_typical, the one point of charge_error that the planted fault aims
-at (tt, delay 0.5, fast mode), reads 1.20 %. The core testbench also prints, per
-path, the mean charge of each kind of change cycle. At tt and a delay of half a
-period they read as follows (percent of the NRZ charge, same run).
+at (tt, delay 0.5, fast mode), reads 1.22 %. The bitstream means are 0.242 or
+0.250 FS because each run's bitstream repeats the pattern of a 0.25 FS input
+exactly, and where the 256-cycle window starts in that pattern decides between
+the two. The core testbench also prints, per path, the mean charge of each kind of
+change cycle. At tt and a delay of half a period they read as follows (percent of
+the NRZ charge, same run).
 
 | Path, mode | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
 |---|---|---|---|---|
-| 1, fast | 99.82 | 99.74 | -100.21 | -100.23 |
-| 2, fast | 100.09 | 100.12 | -99.73 | -98.80 |
-| 1, slow | 101.13 | 101.12 | -101.19 | -101.14 |
-| 2, slow | 100.07 | 100.30 | -99.40 | -98.44 |
+| 1, fast | 99.84 | 99.71 | -100.12 | -100.20 |
+| 2, fast | 100.08 | 100.08 | -99.63 | -98.78 |
+| 1, slow | 101.15 | 101.13 | -101.19 | -101.04 |
+| 2, slow | 100.10 | 100.30 | -99.39 | -98.34 |
 
-The charge rows hold at every point with at least 1.6 % of margin, and in every
-mismatch sample. The worst point is path 1 at ss in the fast mode. slow_mean reads
-0.211 FS, below its 0.22 FS limit, since the opamp2, path 2 and R_D2 changes that
-closed the charge rows. The same loop_slow deck with gear reads 0.250 FS (0.242 FS
-before those changes, runs by hand), so the loop decks' trapezoidal rule is not
-accurate enough for that figure. Gear would cost about 27 CPU-minutes a loop run
-against 15, and the loop decks still run the trapezoidal rule. The
+The charge rows hold at every point with at least 1.5 % of margin, and in every
+mismatch sample. The worst point is path 1 at ss, delay 0.3, fast mode. The
 planted fault (tests/faults/half_charge_current.patch, path 1's charge current at
 IB3 instead of 2 IB3) is caught: signoff's faults check passed in the same run.
 
@@ -248,11 +246,12 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
-`.ci/run` took 19.7 minutes of wall time and 144.5 CPU-minutes on an otherwise
-idle 8-core machine on commit 3cac476 (SIGNOFF OPEN, the same figures as the run on
-a2470b0 with other work sharing the machine, 143.5 CPU-minutes). That is above the 120 CPU-minutes the project allows. The core bench runs
-38 times at about 2 CPU-minutes (one of them for the planted fault), and the four
-loop runs take about 15 each.
+`.ci/run` took 18.2 minutes of wall time and 115.9 CPU-minutes on an otherwise
+idle 8-core machine on commit b405773, within the 120 CPU-minutes the project
+allows. The four loop runs take about 17 CPU-minutes each and the 38 core runs (one
+of them for the planted fault) about 1.25 each. The machine's speed is not
+steady, so the margin is thin: the same core run (tt, delay 0.5, fast mode, by
+hand) took 42 and 74 CPU-seconds an hour apart.
 
 ## Known behaviour
 
@@ -268,11 +267,9 @@ core points include it, and path 1 reads within 2.3 % there.
 
 signoff/pending is the list. In short: the noise estimate misses 50 uV by a
 factor of about three at every corner once the compensation core is counted (out
-of reach with this way of charging C_C after three recorded attempts), slow_mean
-reads 0.211 FS under the loop decks' trapezoidal rule (0.250 FS with gear, by
-hand), CI takes more CPU time than the 120
-minutes the project allows, and the model, the agreement bench, the logic bench,
-the qcore layout and three of the four planted faults are not built yet.
+of reach with this way of charging C_C after three recorded attempts), and the
+model, the agreement bench, the logic bench, the qcore layout and three of the
+four planted faults are not built yet.
 
 A lower noise needs the compensation's own noise, mostly R_B's white noise
 mirrored into both charge sources, out of the band. Its sign follows the direction

@@ -61,8 +61,16 @@ they do at the specification's own corners.
 ## Time step of the core testbench
 
 `make convergence` runs the core at tt, delay 0.5, fast mode, and then the same deck
-again with half the time step and reltol 1e-4 throughout, where the testbench runs
-reltol 1e-3 until the trims are done and 3e-4 in the measured part.
+again with half the time step, reltol 1e-4 throughout and no device bypass, where
+the testbench runs reltol 1e-3 until the trims are done, 3e-4 in the measured part,
+and bypass throughout.
+
+On commit b405773, with device bypass in the testbench, charge_err_pct read 1.223 %
+against 1.200 % (path 1 0.292 against 0.275 %), a move of 0.02 %, and no class
+figure moved by more than 0.13 % (path 2's isolated falling change, -99.63 against
+-99.76 %). The same comparison at tt, delay 0.5, slow mode, run on the core deck
+by hand, read 1.66 against 1.53 %, a move of 0.13 %. The table below and the rest
+of this section are from before bypass.
 
 | Run | charge1_err_pct | charge2_err_pct | charge_err_pct |
 |---|---|---|---|

@@ -102,8 +102,9 @@ normal step the meters read 4.04 % and 5.21 % (runs of the core deck by hand,
 33 cycles, before the 12-cycle pattern).
 
 The trapezoidal rule with the same meters read 5.78 % and 6.73 %, so the charge
-bench keeps gear. The loop benches, whose figures are a bitstream mean, swings
-and power, use the trapezoidal rule.
+bench keeps gear. The loop benches kept the trapezoidal rule at first, since their
+figures are a bitstream mean, swings and power, until it slipped loop_slow's
+bitstream (slow_mean under the trapezoidal rule, below).
 
 ## Four-stage delay line
 
