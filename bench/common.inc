@@ -11,14 +11,14 @@
 .csparam tper={tper} eld={eld} vdd={vdd} ncyc={ncyc} nmeas={nmeas} cla={cl}
 
 * The trapezoidal rule rings step by step on the compensation's port currents.
-* In the slow-mode loop its error acted like an input offset: the bitstream
+* In the slow-mode loop its error acted like an input offset, and the bitstream
 * slipped five times in 256 cycles and read 0.211 FS for 0.25 FS. Under gear
 * the pattern of the DC input repeats exactly.
 .option method=gear klu
 
 * Device bypass skips a transistor whose terminal voltages have not moved
 * beyond the tolerances since its last evaluation. It saves about 30 % of a
-* run and moved the core's charge figures by under 0.1 % of the NRZ charge.
+* run and moved the core's charge figures by up to 0.13 % of the NRZ charge.
 .option bypass=1
 
 * supplies and references ramp together, so start-up is part of every run
