@@ -6,6 +6,7 @@ Whole modulator, slow mode, 0.25 FS DC, delay 0.5 period, 256 cycles after 32
 .control
 set dacedge = xdut.xdac.dac_gate_p
 set trim_trtol = 20
+set measure_trtol = 10
 set trimfrom1 = 11
 set trimstop1 = 16
 set trimfrom2 = 17

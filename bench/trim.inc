@@ -122,10 +122,17 @@ end
 let cltp = cltrim*1e12
 echo "cl_trim_pf = $&cltp"
 
-* Measured part at the default truncation error tolerance, with the second line
-* off. A deck that measures charge to a tenth of a percent also tightens reltol
-* here (measure_reltol), where the trims need no more than the default.
-option trtol=7
+* Measured part with the second line off, at the default truncation error
+* tolerance or at a deck's own (measure_trtol). A deck that measures charge to a
+* tenth of a percent also tightens reltol here (measure_reltol), where the trims
+* need no more than the default. The loop decks measure at trtol 10, where
+* their bitstreams kept the pattern they have at 7 at every corner. At 14 the
+* slow mode slipped once.
+if $?measure_trtol
+  option trtol=$measure_trtol
+else
+  option trtol=7
+end
 alter vml dc=0
 if $?measure_reltol
   option reltol=$measure_reltol
