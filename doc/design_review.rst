@@ -195,12 +195,12 @@ come from the second review and rows 15 to 22 from the third.
      - moderate
      - One transient a deck with three trims by alter and resume, an
        eight-stage delay line, an 8-cycle core pattern, KLU and device bypass
-       in every transient testbench, loop trims at trtol 20, the second delay
-       line off after the trims, and hand-drawn drivers outside the control
-       generator. The planted fault aims at one charge point of its own row
+       in every transient testbench, loop trims at trtol 20 and loop
+       measurements at trtol 10, the second delay line off after the trims,
+       and hand-drawn drivers outside the control generator. The planted fault aims at one charge point of its own row
        (charge_error_typical) instead of all 18. .ci/run prints the CPU time
-       of its runs, 115.9 CPU-minutes on b405773, within the 120 the
-       project allows.
+       of its runs, 118.3 CPU-minutes on 6f97cad, within the 120 the
+       project allows by less than the machine's own scatter.
      - .ci/run
    * - 21
      - Goals on eld_frac and charge_skew_pct saw no figure, because goals read

@@ -25,7 +25,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 ## Results
 
 All figures are from the schematic with estimated wire loads, from one run of
-`.ci/run` (signoff run signoff/ctdsm.toml) on commit b405773. Corners are tt
+`.ci/run` (signoff run signoff/ctdsm.toml) on commit 6f97cad. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
 The noise figures are estimates from .noise at 85 C with the compensation counted.
 Every loop and core run reached its delay within 0.02 of a period, or it would have
@@ -33,9 +33,9 @@ stopped with an error.
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.242 | 0.250 | yes |
-| int1_peak | 0.6 V | 0.334 | 0.271 | 0.462 | yes |
-| int2_peak | 0.6 V | 0.163 | 0.120 | 0.241 | yes |
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.250 | 0.250 | 0.250 | yes |
+| int1_peak | 0.6 V | 0.333 | 0.266 | 0.488 | yes |
+| int2_peak | 0.6 V | 0.159 | 0.119 | 0.250 | yes |
 | slow_mean | 0.22 to 0.28 FS | 0.242 |  |  | yes |
 | power_fast | 6 mW | 3.21 |  |  | yes |
 | power_slow | 1.6 mW | 0.82 |  |  | yes |
@@ -52,14 +52,14 @@ stopped with an error.
 | sndr_fast, sndr_slow, model_gap | | | | | model not built |
 | logic_bench, logic_reset | | | | | logic bench not built |
 
-bit_mean_tt, the same figure held at tt alone, reads 0.242, and
+bit_mean_tt, the same figure held at tt alone, reads 0.250, and
 charge_error_typical, the one point of charge_error that the planted fault aims
-at (tt, delay 0.5, fast mode), reads 1.22 %. The bitstream means are 0.242 or
-0.250 FS because each run's bitstream repeats the pattern of a 0.25 FS input
-exactly, and where the 256-cycle window starts in that pattern decides between
-the two. The core testbench also prints, per path, the mean charge of each kind of
-change cycle. At tt and a delay of half a period they read as follows (percent of
-the NRZ charge, same run).
+at (tt, delay 0.5, fast mode), reads 1.22 %. The bitstream means are 0.250 or
+0.242 FS because the running sum of each bitstream against 0.25 FS stays within a
+few ones of its start without drifting, so the 256-cycle window lands on one of
+two values. The core testbench also prints, per path, the mean charge of each kind
+of change cycle. At tt and a delay of half a period they read as follows (percent
+of the NRZ charge, same run).
 
 | Path, mode | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
 |---|---|---|---|---|
@@ -203,8 +203,9 @@ measured part, because the time step follows the truncation-error control, which
 scales with reltol, and at 1e-3 the charge figures were off by up to 0.55 %.
 `make convergence` reruns one point with half the step, reltol 1e-4 throughout and
 no bypass (doc/crossings.md has the figures). The loop decks run their trims at
-trtol 20, which the core deck cannot, because its integrators have no loop around
-them and keep the charge errors of the start-up.
+trtol 20 and their measured part at trtol 10. The core deck keeps the default of
+7 throughout, because its integrators have no loop around them and keep the charge
+errors of the start-up.
 
 The stability bench cannot hold the real dump switches closed in an AC analysis,
 since their controls come from latches, so it stands in 200 ohm kit resistors for
@@ -246,12 +247,14 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
-`.ci/run` took 18.2 minutes of wall time and 115.9 CPU-minutes on an otherwise
-idle 8-core machine on commit b405773, within the 120 CPU-minutes the project
-allows. The four loop runs take about 17 CPU-minutes each and the 38 core runs (one
-of them for the planted fault) about 1.25 each. The machine's speed is not
-steady, so the margin is thin: the same core run (tt, delay 0.5, fast mode, by
-hand) took 42 and 74 CPU-seconds an hour apart.
+`.ci/run` took 17.8 minutes of wall time and 118.3 CPU-minutes on an otherwise
+idle 8-core machine on commit 6f97cad, within the 120 CPU-minutes the project
+allows. The four loop runs take about 15.5 CPU-minutes each and the 38 core runs
+(one of them for the planted fault) about 1.4 each. The margin is smaller than the
+machine's own scatter. The core runs of that CI run, the same work as in the two
+runs before it, took 52.0 CPU-minutes in all, against 46.2 (b405773) and 53.7
+(3930c0b), and the whole of CI printed 115.9 and 126.3 CPU-minutes there, with the
+loops still measuring at trtol 7.
 
 ## Known behaviour
 

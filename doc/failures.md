@@ -253,5 +253,9 @@ trtol 20 slipped the other way, 0.273 FS (loop_slow at tt, runs by hand).
 The loop decks now run gear like the core deck. Gear alone cost about 27
 CPU-minutes a loop run against 15, so every transient deck also takes device
 bypass, the loop decks run their trims at trtol 20, and the second delay line is
-turned off once the trims have its slope. A loop run then costs about 17
-CPU-minutes. loop_slow reads 0.242 FS with an unbroken pattern.
+turned off once the trims have its slope. A loop run then cost about 17
+CPU-minutes and CI 115.9 and 126.3 CPU-minutes in two runs of the same decks, so
+the loop decks also measure at trtol 10. At trtol 10 the bitstreams of all four
+loop runs kept the pattern they have at 7, without a lasting drift of the
+running sum, while at 14 the slow mode slipped once (0.234 FS). loop_slow reads
+0.242 FS with an unbroken pattern.
