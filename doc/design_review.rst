@@ -199,8 +199,9 @@ come from the second review and rows 15 to 22 from the third.
        measurements at trtol 10, the second delay line off after the trims,
        and hand-drawn drivers outside the control generator. The planted fault aims at one charge point of its own row
        (charge_error_typical) instead of all 18. .ci/run prints the CPU time
-       of its runs, 118.3 CPU-minutes on 6f97cad, within the 120 the
-       project allows by less than the machine's own scatter.
+       of its runs, 118.3 CPU-minutes on 6f97cad and 106.1 on 56b1d8c,
+       within the 120 the project allows by no more than the machine's own
+       scatter.
      - .ci/run
    * - 21
      - Goals on eld_frac and charge_skew_pct saw no figure, because goals read

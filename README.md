@@ -248,12 +248,13 @@ signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL.
 
 `.ci/run` took 17.8 minutes of wall time and 118.3 CPU-minutes on an otherwise
-idle 8-core machine on commit 6f97cad, within the 120 CPU-minutes the project
-allows. The four loop runs take about 15.5 CPU-minutes each and the 38 core runs
-(one of them for the planted fault) about 1.4 each. The margin is smaller than the
-machine's own scatter. The core runs of that CI run, the same work as in the two
-runs before it, took 52.0 CPU-minutes in all, against 46.2 (b405773) and 53.7
-(3930c0b), and the whole of CI printed 115.9 and 126.3 CPU-minutes there, with the
+idle 8-core machine on commit 6f97cad, and 16.1 minutes and 106.1 CPU-minutes on
+56b1d8c, which changes only documents and gave the same figures. Both are within
+the 120 CPU-minutes the project allows. The four loop runs take 14 to 16
+CPU-minutes each and the 38 core runs (one of them for the planted fault) about
+1.3 to 1.4 each. The margin is no larger than the machine's own scatter. The same
+37 core runs took 46.2, 53.7, 52.0 and 47.7 CPU-minutes in four CI runs, and the
+whole of CI printed 115.9 and 126.3 CPU-minutes on b405773 and 3930c0b, with the
 loops still measuring at trtol 7.
 
 ## Known behaviour
