@@ -1,18 +1,34 @@
 CONFIG := signoff/ctdsm.toml
+CORE_CONFIG := signoff/qcore.toml
 PYTHON ?= python3
+# KLayout's Python, which has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test check lock crossings convergence clean
+.PHONY: all sim test check layout plots lock crossings convergence clean
 
 all: test
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) loop_fast --corner tt
 
 test:
 	$(PYTHON) -m pytest -q
 
-check: test
-	signoff run $(CONFIG)
+# The drawn core is built from ip/qcore.spice, so a change to its netlist is
+# drawn again before any bench simulates it.
+layout: build/gds/qcore.gds
+
+build/gds/qcore.gds: layout/qcore.py layout/devices.py ip/qcore.spice ip/strongarm.spice ip/srlatch.spice ip/clg.spice ip/ccsw.spice
+	$(LAYOUT_PYTHON) layout/qcore.py --out $@
+
+# Both configurations run even when the first one fails.
+check: test layout
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); whole=$$?; exit $$((core || whole))
+
+plots: doc/qcore_layout.png
+
+doc/qcore_layout.png: build/gds/qcore.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=1800
 
 # Each block's shortest benches at corners crossed from the specification's
 # ranges, outside CI. Logs land in build/crossings/.

@@ -10,8 +10,4 @@ XSR san sap q qb vddd vssd srlatch
 XCG clk d rst_n chp chpb chn chnb dmp dmpb clr clrb vddd vssd clg
 XSW chp chpb chn chnb dmp dmpb clr clrb ib3 vcm ca1 cb1 da1 db1 ca2 cb2 da2 db2 vdda vssa ccsw
 
-* wire load estimates
-Cw1 sap vssa 4f
-Cw2 san vssa 4f
-Cw3 q vssd 10f
 .ends qcore

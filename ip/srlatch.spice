@@ -29,11 +29,4 @@ XMK2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 XMK3 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMK4 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* wire load estimate
-Cw1 set vss 1f
-Cw2 reset vss 1f
-Cw3 setb vss 1f
-Cw4 resetb vss 1f
-Cw5 q vss 2f
-Cw6 qb vss 2f
 .ends srlatch

@@ -24,10 +24,4 @@ XM8 outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 XM9 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XM10 xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* wire load estimate
-Cw1 outp vss 3f
-Cw2 outn vss 3f
-Cw3 xp vss 1f
-Cw4 xn vss 1f
-Cw5 tail vss 1f
 .ends strongarm
