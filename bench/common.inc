@@ -14,12 +14,17 @@
 * In the slow-mode loop its error acted like an input offset, and the bitstream
 * slipped five times in 256 cycles and read 0.211 FS for 0.25 FS. Under gear
 * the pattern of the DC input repeats exactly.
-.option method=gear klu
+.option method=gear
 
 * Device bypass skips a transistor whose terminal voltages have not moved
 * beyond the tolerances since its last evaluation. It saves about 30 % of a
 * run and moved the core's charge figures by up to 0.13 % of the NRZ charge.
 .option bypass=1
+
+* Pivots are held to a tenth of the largest in their column. At the default
+* of 1e-3 KLU stopped at the first time point of the extracted core, whose
+* coupling capacitors go down to a few aF.
+.option pivrel=0.1
 
 * supplies and references ramp together, so start-up is part of every run
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -40,7 +45,10 @@ Vrb rbm vcm 0
 Fib3 vdda ib3 Vrb 1
 
 * clock 65 % high and reset, buffered by kit cells on the bench supply
-Vclk ck0 0 pulse(0 {vdd} {tper-50p} 100p 100p {0.65*tper-100p} {tper})
+* The first clock edge comes in period nstart. Edges during the supply ramp
+* sent the core deck's extracted core into steps of 1e-20 s in the slow mode,
+* while the loop decks need the clock from the start to settle before the trims.
+Vclk ck0 0 pulse(0 {vdd} {(nstart+1)*tper-50p} 100p 100p {0.65*tper-100p} {tper})
 XCB ck0 0 0 vb vb clk sky130_fd_sc_hd__buf_4
 Vrst rs0 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 XRSB rs0 0 0 vb vb rst_n sky130_fd_sc_hd__buf_2

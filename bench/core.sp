@@ -1,8 +1,12 @@
 Compensation core: DAC, quantizer core and network on both real integrators
 .param rate=1 eld=0.5
-.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=16.1 nmeas=8 nramp=3 nreset=3.8 steps=25
+.param fclk={8e6+24e6*rate} ib={5u+15u*rate} rbl={306.7-230.9*rate} ncyc=16.1 nmeas=8 nramp=3 nreset=3.8 steps=25 nstart=3
 .include ../ip/ctdsm.spice
 .include common.inc
+
+* The second integrator's comparator load is a schematic copy of the StrongARM,
+* since the drawn core comes extracted in one flat piece.
+.include ../ip/strongarm.spice
 .param tedge={0.05*tper}
 
 * Comparator input pattern, 50 mV differential through 1 k, repeating every

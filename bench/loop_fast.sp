@@ -1,5 +1,5 @@
 Whole modulator, fast mode, 0.25 FS DC, delay 0.5 period, 256 cycles after 32
-.param fclk=32e6 rate=1 ib=20u rbl=75.80 vin=0.25 eld=0.5 ncyc=297 nmeas=41 nramp=6 nreset=8.8 steps=25
+.param fclk=32e6 rate=1 ib=20u rbl=75.80 vin=0.25 eld=0.5 ncyc=297 nmeas=41 nramp=6 nreset=8.8 steps=25 nstart=0
 .include ../ip/ctdsm.spice
 .include common.inc
 .include loop.inc

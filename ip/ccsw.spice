@@ -47,28 +47,31 @@ XP18 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=
 XP19 pref1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * path 1 source and sink, 10 units each (40 uA)
+* The units are 2 % narrower than the reference units. The drawn core put back
+* 2 to 6 % more than the lost area on path 1 with equal units, most at ss and at
+* small delays.
 XPC2 src1 pcasg pcas1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XP20 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP21 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP22 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP23 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP24 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP25 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP26 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP27 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP28 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XP29 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XP20 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP21 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP22 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP23 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP24 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP25 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP26 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP27 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP28 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
+XP29 pcas1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.84 l=2 as=2.2736 ad=2.2736 ps=16.26 pd=16.26
 XNC2 snk1 ib3 ncas1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XN20 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN21 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN22 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN23 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN24 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN25 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN26 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN27 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN28 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XN29 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XN20 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN21 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN22 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN23 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN24 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN25 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN26 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN27 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN28 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
+XN29 ncas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=8 as=0.5684 ad=0.5684 ps=4.5 pd=4.5
 
 * path 2 source and sink, 2 units each (8 uA)
 * The units are 0.75 % wider than the reference units. With equal units path 2
@@ -164,23 +167,17 @@ XGCHNHB chn_high2 chnb_late chn_high2_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XGCHNHC chn_high2 chnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XGCHNHD chn_high2 chnb_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* path 2 park gates, PARK_P2 high and PARK_N2 low while either late window is open
-XGPPA park_p2_m1 chpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPPB park_p2 chpb_late park_p2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPPC park_p2_m2 chnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPPD park_p2 chnb_late park_p2_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPPE park_p2 chpb park_p2_m3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPPF park_p2 chpb_late park_p2_m3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPPG park_p2_m3 chnb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPPH park_p2_m3 chnb_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPNA park_n2_m1 chp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPNB park_n2_m1 chp_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPNC park_n2 chn park_n2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPND park_n2 chn_late park_n2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGPNE park_n2 chp park_n2_m2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPNF park_n2_m2 chp_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPNG park_n2 chn park_n2_m3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-XGPNH park_n2_m3 chn_late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+* path 2 park gates, PARK_P2 high and PARK_N2 low while either steering switch is on
+* Each park gate takes the steering gates' own outputs, so a park switch lets go
+* one gate delay after its steering switch has closed and never before.
+XGPPA park_p2 chp_low2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPPB park_p2 chn_low2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGPPC park_p2 chp_low2 park_p2_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPPD park_p2_mid chn_low2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPNA park_n2_mid chp_high2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XGPNB park_n2 chn_high2 park_n2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XGPNC park_n2 chp_high2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+XGPND park_n2 chn_high2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 
 * path 2 steering, CHP sinks from ca2 and sources into cb2
 XSP2A cb2 chp_low2 src2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
@@ -219,31 +216,4 @@ XCN2A ca2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.7
 XCP2B cb2 clr_low vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XCN2B cb2 clr_high vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
-* wire load estimate
-Cw1 ib3 vss 5f
-Cw2 pbias vss 5f
-Cw3 src1 vss 3f
-Cw4 snk1 vss 3f
-Cw5 src2 vss 2f
-Cw6 snk2 vss 2f
-Cw7 chp_low vss 5f
-Cw8 chp_high vss 5f
-Cw9 chn_low vss 5f
-Cw10 chn_high vss 5f
-Cw11 dmp_low vss 15f
-Cw12 dmp_high vss 10f
-Cw13 clr_low vss 10f
-Cw14 clr_high vss 8f
-Cw15 park_p vss 3f
-Cw16 park_n vss 3f
-Cw17 chp_late vss 1f
-Cw18 chpb_late vss 1f
-Cw19 chn_late vss 1f
-Cw20 chnb_late vss 1f
-Cw21 chp_low2 vss 2f
-Cw22 chp_high2 vss 2f
-Cw23 chn_low2 vss 2f
-Cw24 chn_high2 vss 2f
-Cw25 park_p2 vss 2f
-Cw26 park_n2 vss 2f
 .ends ccsw

@@ -8,7 +8,7 @@
 xdr1 d vss vss vdd vdd dr_a sky130_fd_sc_hd__buf_2
 xdr2 dr_a vss vss vdd vdd dr_b sky130_fd_sc_hd__inv_2
 xdr3 dr_b vss vss vdd vdd dl sky130_fd_sc_hd__inv_4
-xdrc dl vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xdrc dl vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 
 * window delay
 * The window and everything it decides run on CLK and the replica output, each
@@ -24,10 +24,13 @@ xkd5 ck_d vss vss vdd vdd ck_e sky130_fd_sc_hd__inv_1
 xkd6 ck_e vss vss vdd vdd ck_f sky130_fd_sc_hd__inv_1
 xkd7 ck_f vss vss vdd vdd clkdb sky130_fd_sc_hd__inv_1
 xkd8 clkdb vss vss vdd vdd clkd sky130_fd_sc_hd__inv_2
-xkc1 ck_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xkc2 ck_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xkc3 ck_c vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xkc4 ck_d vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Each MIM is what the stage needs less the wiring of the drawn core, most of
+* all on the taps ck_b and ck_c, which run to the clear gates. At the full
+* sizes both chains took about 4.7 ns at ss and the dump lost its last 3 ns.
+xkc1 ck_a vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xkc2 ck_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkc3 ck_c vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkc4 ck_d vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 
 xdd1 dl vss vss vdd vdd dl_a sky130_fd_sc_hd__inv_1
 xdd2 dl_a vss vss vdd vdd dl_b sky130_fd_sc_hd__inv_1
@@ -37,10 +40,10 @@ xdd5 dl_d vss vss vdd vdd dl_e sky130_fd_sc_hd__inv_1
 xdd6 dl_e vss vss vdd vdd dl_f sky130_fd_sc_hd__inv_1
 xdd7 dl_f vss vss vdd vdd dlb sky130_fd_sc_hd__inv_1
 xdd8 dlb vss vss vdd vdd dld sky130_fd_sc_hd__inv_2
-xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05
+xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05
 * stand in for the clear gates on ck_b and ck_c
 xddl1 dl_b vss vss vdd vdd dl_load1 sky130_fd_sc_hd__inv_1
 xddl2 dl_c vss vss vdd vdd dl_load2 sky130_fd_sc_hd__inv_1
@@ -50,8 +53,10 @@ xddl2 dl_c vss vss vdd vdd dl_load2 sky130_fd_sc_hd__inv_1
 * CLKD directly, so CLKD masks them before they change and no pulse appears at
 * either edge.
 xqo dld clkd rst_n vss vss vdd vdd qo qob sky130_fd_sc_hd__dlrbn_1
-xtb dld qo vss vss vdd vdd tb sky130_fd_sc_hd__xnor2_1
-xt tb vss vss vdd vdd t sky130_fd_sc_hd__inv_1
+* TB and T reach every window gate through the drawn wiring, so they take the
+* next cell size up
+xtb dld qo vss vss vdd vdd tb sky130_fd_sc_hd__xnor2_2
+xt tb vss vss vdd vdd t sky130_fd_sc_hd__inv_2
 xtr t clkd rst_n vss vss vdd vdd tr trb sky130_fd_sc_hd__dlrbp_1
 
 * DMP sees TB two inverters late, so the dump opens after the window has closed
@@ -89,25 +94,4 @@ xclr1 clr_core clr_core vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_2
 xclr2 clr_core vss vss vdd vdd clr_mid sky130_fd_sc_hd__inv_2
 xclr3 clr_mid vss vss vdd vdd clr sky130_fd_sc_hd__inv_4
 
-* wire load estimate
-Cw1 qo vss 2f
-Cw2 qob vss 2f
-Cw3 tb vss 2f
-Cw4 t vss 1f
-Cw5 tb_late vss 1f
-Cw6 tr vss 1f
-Cw7 trb vss 1f
-Cw8 chp_n vss 1f
-Cw9 chn_n vss 1f
-Cw10 dmp_core vss 1f
-Cw11 clr_core vss 1f
-Cw12 chp_mid vss 1f
-Cw13 chn_mid vss 1f
-Cw14 dmp_mid vss 1f
-Cw15 clr_mid vss 1f
-Cw16 clkd vss 2f
-Cw17 clkdb vss 1f
-Cw18 dld vss 2f
-Cw19 dlb vss 1f
-Cw20 pulse_n vss 1f
 .ends clg

@@ -148,6 +148,30 @@ def test_truncated_file_fails(tmp_path, capsys):
     assert "fields" in capsys.readouterr().err
 
 
+def test_repeated_times_keep_the_last_row(tmp_path):
+    path = tmp_path / "core.dat"
+    waves = synthetic(BITS)
+    write(path, waves)
+    lines = path.read_text().splitlines()
+    first = lines[41].split()
+    lines.insert(41, " ".join([first[0]] + ["9.0e+00"] * (len(first) - 1)))
+    path.write_text("\n".join(lines) + "\n")
+    read = charge.read_wrdata(path)
+    assert len(read["time"]) == len(waves["time"])
+    assert np.all(np.diff(read["time"]) > 0)
+    assert charge.main(["--data", str(path), "--start", "0"]) == 0
+
+
+def test_time_going_back_fails(tmp_path, capsys):
+    path = tmp_path / "core.dat"
+    write(path, synthetic(BITS))
+    lines = path.read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    path.write_text("\n".join(lines) + "\n")
+    assert charge.main(["--data", str(path), "--start", "0"]) == 1
+    assert "time goes back" in capsys.readouterr().err
+
+
 def test_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "core.dat"
     write(path, synthetic(BITS))

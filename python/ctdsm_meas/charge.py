@@ -51,8 +51,15 @@ def read_wrdata(path):
     if len(data) < 2:
         raise MeasurementError(f"{path}: fewer than two data rows")
     table = np.array(data)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time goes back")
+
+    # Steps shorter than the printed digits repeat a time. Only the last row
+    # of such a run is kept, since the simulator moved on from it.
+    table = table[np.append(steps > 0, True)]
+    if len(table) < 2:
+        raise MeasurementError(f"{path}: fewer than two distinct times")
     return {name.lower(): table[:, k] for k, name in enumerate(header)}
 
 
