@@ -24,54 +24,62 @@ compensation puts back the feedback charge that the late DAC edge loses.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one run of
-`.ci/run` (signoff run signoff/ctdsm.toml) on commit 6f97cad. Corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
-The noise figures are estimates from .noise at 85 C with the compensation counted.
-Every loop and core run reached its delay within 0.02 of a period, or it would have
-stopped with an error.
+The figures below come from one `signoff run signoff/ctdsm.toml` and one
+`signoff run signoff/qcore.toml` on the working tree that became commit COMMIT.
+The quantizer and compensation core (qcore) is simulated from its extracted
+layout in every bench that holds it. The op-amps, the DAC, ccnet and the loop
+filter are schematics with estimated wire loads. Corners are tt (1.8 V, 27 C),
+ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). The noise
+figures are estimates from .noise of the schematic at 85 C with the compensation
+counted. Every loop and core run reached its delay within 0.02 of a period, or it
+would have stopped with an error.
 
-| Row | Limit | tt | ss | ff | Met |
-|---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.250 | 0.250 | 0.250 | yes |
-| int1_peak | 0.6 V | 0.333 | 0.266 | 0.488 | yes |
-| int2_peak | 0.6 V | 0.159 | 0.119 | 0.250 | yes |
-| slow_mean | 0.22 to 0.28 FS | 0.242 |  |  | yes |
-| power_fast | 6 mW | 3.21 |  |  | yes |
-| power_slow | 1.6 mW | 0.82 |  |  | yes |
-| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 1.66 | 3.41 | 2.38 | yes |
-| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 2.53 |  |  | yes |
-| charge_error_eld60 (stretch) | 5 % | 1.16 | 9.94 | 2.23 | no |
-| noise_fast (estimate) | 50 uV | 142.5 | 154.7 | 123.6 | no |
-| noise_slow (estimate) | 50 uV | 180.7 | 192.6 | 160.4 | no |
-| pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | yes |
-| ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | yes |
-| pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | yes |
-| pm_int2 (worse mode) | 55 deg | 63.6 | 68.8 | 60.4 | yes |
-| pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | yes |
-| sndr_fast, sndr_slow, model_gap | | | | | model not built |
-| logic_bench, logic_reset | | | | | logic bench not built |
+| Row | Limit | tt | ss | ff | Source | Met |
+|---|---|---|---|---|---|---|
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.250 | 0.250 | 0.250 | extracted core | yes |
+| int1_peak | 0.6 V | 0.337 | 0.257 | 0.416 | extracted core | yes |
+| int2_peak | 0.6 V | 0.151 | 0.105 | 0.208 | extracted core | yes |
+| slow_mean | 0.22 to 0.28 FS | 0.250 |  |  | extracted core | yes |
+| power_fast | 6 mW | 3.32 |  |  | extracted core | yes |
+| power_slow | 1.6 mW | 0.85 |  |  | extracted core | yes |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 5.47 | 5.66 | 8.03 | extracted core | no, 4 of 18 points |
+| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 3.58 |  |  | extracted core | yes |
+| charge_error_eld60 (stretch) | 5 % | 3.13 | 103.1 | 2.99 | extracted core | no |
+| charge1_error (qcore alone, own row) | -1.5 to 6.5 % | 2.35 | 1.33 | 1.54 | extracted core | yes |
+| noise_fast (estimate) | 50 uV | 142.5 | 152.2 | 121.7 | schematic | no |
+| noise_slow (estimate) | 50 uV | 180.7 | 189.4 | 157.8 | schematic | no |
+| pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | schematic | yes |
+| ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | schematic | yes |
+| pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | schematic | yes |
+| pm_int2 (worse mode) | 55 deg | 63.6 | 68.8 | 60.4 | schematic | yes |
+| pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | schematic | yes |
+| sndr_fast, sndr_slow, model_gap | | | | | | model not built |
+| logic_bench, logic_reset | | | | | | logic bench not built |
 
-bit_mean_tt, the same figure held at tt alone, reads 0.250, and
-charge_error_typical, the one point of charge_error that the planted fault aims
-at (tt, delay 0.5, fast mode), reads 1.22 %. The bitstream means are 0.250 or
-0.242 FS because the running sum of each bitstream against 0.25 FS stays within a
-few ones of its start without drifting, so the 256-cycle window lands on one of
-two values. The core testbench also prints, per path, the mean charge of each kind
-of change cycle. At tt and a delay of half a period they read as follows (percent
-of the NRZ charge, same run).
+bit_mean_tt, the same figure held at tt alone, reads 0.250. The drawn core passes
+KLayout's and Magic's DRC and matches ip/qcore.spice in LVS. It is 574.5 x
+55.8 um (32,070 um2) with 2.83 pF of extracted wiring capacitance. Both planted
+faults of signoff/qcore.toml are caught by its row: path 1's charge current at
+IB3 instead of 2 IB3 reads -48.7 to -49.6 %, and the layout fault (the via2 of
+one path 1 sink unit left out) -2.6 to -3.9 %.
 
-| Path, mode | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
+The core testbench also prints, per path, the mean charge of each kind of change
+cycle. At tt and at two of the missed points they read as follows (percent of
+the NRZ charge, same run).
+
+| Point, path | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
 |---|---|---|---|---|
-| 1, fast | 99.84 | 99.71 | -100.12 | -100.20 |
-| 2, fast | 100.08 | 100.08 | -99.63 | -98.78 |
-| 1, slow | 101.15 | 101.13 | -101.19 | -101.04 |
-| 2, slow | 100.10 | 100.30 | -99.39 | -98.34 |
+| tt, delay 0.5, fast, path 1 | 99.26 | 99.07 | -99.12 | -99.09 |
+| tt, delay 0.5, fast, path 2 | 101.23 | 100.37 | -99.89 | -99.74 |
+| ss, delay 0.1, fast, path 1 | 104.60 | 104.07 | -105.66 | -105.30 |
+| ff, delay 0.5, slow, path 2 | 108.03 | 107.40 | -106.31 | -105.42 |
 
-The charge rows hold at every point with at least 1.5 % of margin, and in every
-mismatch sample. The worst point is path 1 at ss, delay 0.3, fast mode. The
-planted fault (tests/faults/half_charge_current.patch, path 1's charge current at
-IB3 instead of 2 IB3) is caught: signoff's faults check passed in the same run.
+Charge_error misses at four of its eighteen points: the fast mode at ss, delay 0.1
+(5.66 %, path 1), and the slow mode on path 2 at tt, delay 0.5 (5.47 %), and at
+ff, delays 0.3 and 0.5 (5.92 and 8.03 %). doc/failures.md and the attempt records
+give the terms that are left. At a delay of 0.6 of a period (stretch) the
+compensation holds at tt and ff but breaks down at ss, where the delay chains
+push the window past the falling clock edge.
 
 ## How it works
 
@@ -133,8 +141,8 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 | strongarm | ip/strongarm.spice | StrongARM comparator |
 | srlatch | ip/srlatch.spice | push-pull SR latch with keeper, after low-threshold input inverters |
 | clg | ip/clg.spice | control generator of sky130_fd_sc_hd cells, with a replica of the DAC driver on D and two MIM-loaded inverter chains that delay the window |
-| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering switches with one park switch a side, dump and clear switches for both paths, hand-drawn local drivers; path 2 has its own gates that open its window about 0.17 ns late at tt |
-| qcore | ip/qcore.spice | strongarm, srlatch, clg and ccsw |
+| ccsw | ip/ccsw.spice | cascoded unit mirrors from IB3, steering switches with one park switch a side, dump and clear switches for both paths, hand-drawn local drivers; path 2 has its own gates that open its window about 0.17 ns late at tt, and its park gates take the outputs of its steering gates |
+| qcore | ip/qcore.spice, layout/qcore.py | strongarm, srlatch, clg and ccsw, drawn (see below) |
 | ccnet | ip/ccnet.spice | C_C1 = 1.6 pF, C_C2 = 0.32 pF (kit MIM), R_C1 and R_C2 (res_high_po) |
 | rdac | ip/rdac.spice | NRZ resistor DAC for both paths with rate banks, R_D2 as a plain bank of 25 k units with MIM feed-forward for its poly delay and a rate switch a third the size of the others, hand-drawn gate driver |
 | ratesw | ip/ratesw.spice | rate switch used by every resistor bank |
@@ -159,6 +167,47 @@ window by the charge that its own switching and the cleared residue would otherw
 cost. Because T is part of CLR, CLR stays low during reset with D high, while DMP
 is on.
 
+## Layout of the core
+
+![qcore layout](doc/qcore_layout.png)
+
+The quantizer and compensation core is drawn by `layout/qcore.py` with klayout.db
+into `build/gds/qcore.gds` (`make layout`, about 3 s). The script reads the
+flattened netlist of ip/qcore.spice, so a change of a device size or a connection
+is drawn again by the same command, and LVS compares the drawing with the very
+netlist it came from. The drawn block is 582 x 52 um.
+
+Devices sit in two rows of groups that face a wiring channel between them. Each
+group holds devices of one kind on one bulk net inside its own tap ring, with
+the gate, source and drain of every device brought out on met1 straps across the
+device. Every pin gets its own met2 stub straight into the channel, where each net
+has a met3 track on the side of each row that it reaches. A net on both sides has
+a met4 jumper between its two tracks. Short nets take the tracks next to the rows,
+so their stubs stay short. The control generator's gates are the kit's own
+sky130_fd_sc_hd cells, copied from the kit's GDS and placed in one row with taps.
+Each port is labelled on its met3 track.
+
+| Matching and isolation | How it is drawn |
+|---|---|
+| Charge units of ccsw | NMOS and PMOS units each in one common-centroid row, with a dummy unit at each end |
+| StrongARM input pair and cross-coupled pairs | each device split in two halves, placed ABBA |
+| Dump and clear switches of both plates | mirror order within their groups |
+| Plates and dump ends | each pair (ca and cb, da and db) on neighbouring tracks of equal length with an empty track on either side |
+| CLK and D delay chains | interleaved stage by stage, each MIM load placed over its own inverter, the D chain's stand-in loads beside the clear gates on the CLK taps |
+| Digital ground | the latch and the standard-cell row sit on their own substrate region (81/53), tied to VSSD |
+
+signoff/qcore.toml signs the drawn core off on its own. It runs KLayout's and
+Magic's DRC, LVS by netgen against ip/qcore.spice, the C-only extraction, and one
+row of the project's own on the testbench bench/qcore_charge.sp. That bench
+drives the extracted core with a real clock, reset and D edge at half a period,
+the real ccnet and its virtual grounds held at VCM through 200 ohm, and prints
+the path 1 charge of one rising change against twice IB3 times the delay from
+CLK to D (charge1_err_pct, signed). The row holds it between -1.5 and 6.5 %.
+The surplus at tt comes from the window closing on the copy of the DAC driver
+rather than on D itself. Every bench of signoff/ctdsm.toml that holds qcore
+simulates the same extracted netlist, and the estimated wire loads are gone from
+the core's subcircuits.
+
 ## Testbenches
 
 | Bench | Deck | What it does | Figures |
@@ -167,6 +216,7 @@ is on.
 | loop_slow | bench/loop_slow.sp | the same at 8 MHz, RATE low, a quarter of the bias | the same |
 | core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 8-cycle pattern (1 1 0 0 0 1 0 1) that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
 | stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
+| qcore_charge | bench/qcore_charge.sp (signoff/qcore.toml) | the drawn core alone with ccnet, a real clock and reset, D driven half a period after CLK, rising in cycle 8 and falling in cycle 10, virtual grounds held at VCM through 200 ohm | charge1_err_pct (path 1, rising change, against 2 IB3 times the CLK to D delay), charge1_fall_err_pct, q1_fc, ib3_ua, td_ns |
 | noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2; the compensation core held in its charge window, its plate noise weighted by the share of time it reaches the virtual grounds, and kT/C_C added | vn_fast_uv, vn_slow_uv and their filter, comp and ktc parts (estimates) |
 
 In every loop and core deck the delay line is eight kit inverters loaded by
@@ -226,11 +276,15 @@ The project needs these tools on the machine:
 | ngspice 45 | every simulation |
 | sky130A under `$PDK_ROOT` | device models and the sky130_fd_sc_hd cells |
 | Python 3 with numpy, scipy and pytest | the charge and SNDR measurements and their tests (`pip install -r requirements.txt`) |
+| KLayout's Python module (`$PYTHON_EXE`, or `pip install klayout`) | the core's layout script |
 
 Two commands cover normal use:
 
-- `make sim` runs loop_fast at the typical corner and prints its figures.
-- `make check` runs the Python tests and then `signoff run signoff/ctdsm.toml`.
+- `make sim` draws the core and runs loop_fast at the typical corner on it.
+- `make check` runs the Python tests, draws the core (`make layout`), then runs
+  `signoff run signoff/qcore.toml` and `signoff run signoff/ctdsm.toml`.
+
+`make plots` renders the layout picture above from the drawn core.
 
 Two more run outside CI and are recorded in doc/crossings.md:
 
@@ -239,13 +293,13 @@ Two more run outside CI and are recorded in doc/crossings.md:
 - `make convergence` reruns one core point with half the time step and
   reltol 1e-4 and prints both charge figures.
 
-The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
+The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with
 its measured figure and the reason; that list is printed by CI and is the one
 place where an unmet limit or a part not built yet is written down. CI
 (`.ci/run`) installs the Python packages, runs `make check`, prints
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
-SIGNOFF FAIL.
+SIGNOFF FAIL or when either configuration gives no verdict.
 
 `.ci/run` took 17.8 minutes of wall time and 118.3 CPU-minutes on an otherwise
 idle 8-core machine on commit 6f97cad, and 16.1 minutes and 106.1 CPU-minutes on
@@ -269,11 +323,12 @@ core points include it, and path 1 reads within 2.3 % there.
 
 ## Open items
 
-signoff/pending is the list. In short: the noise estimate misses 50 uV by a
-factor of about three at every corner once the compensation core is counted (out
-of reach with this way of charging C_C after three recorded attempts), and the
-model, the agreement bench, the logic bench, the qcore layout and three of the
-four planted faults are not built yet.
+signoff/pending is the list. In short: charge_error misses at four of its
+eighteen points on the extracted core after four recorded attempts, the noise
+estimate misses 50 uV by a factor of about three at every corner once the
+compensation core is counted (out of reach with this way of charging C_C after
+three recorded attempts), and the model, the logic bench and the planted faults of
+the model and the logic are not built yet.
 
 A lower noise needs the compensation's own noise, mostly R_B's white noise
 mirrored into both charge sources, out of the band. Its sign follows the direction

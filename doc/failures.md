@@ -259,3 +259,95 @@ the loop decks also measure at trtol 10. At trtol 10 the bitstreams of all four
 loop runs kept the pattern they have at 7, without a lasting drift of the
 running sum, while at 14 the slow mode slipped once (0.234 FS). loop_slow reads
 0.242 FS with an unbroken pattern.
+
+## Extracted core: KLU at the first time point
+
+With the drawn core in the core deck, ngspice stopped at its first time point
+under KLU ("Timestep too small; initial timepoint") at tt, and at 12.5 ps in a
+later layout. The core's extraction carries coupling capacitors down to 1 aF,
+and with the default relative pivot threshold of 1e-3 KLU took pivots that left
+the first Newton steps unsolvable. The same deck ran without KLU, with bypass
+off, or with `pivrel=0.1`, and every transient deck now sets `pivrel=0.1`
+(bench/common.inc, bench/qcore_charge.sp). Without KLU the core run took 133 s
+against 90 s with it (tt, delay 0.5, fast mode, both runs side by side).
+
+## Extracted core: clock edge during the supply ramp
+
+The first clock edge of every deck came at a third of the supply ramp. In the
+slow mode the extracted core answered it with steps of about 1e-20 s at tt and
+ss, so those core runs took 6 CPU-minutes, wrote times that did not increase at
+nine digits, or stopped with "Timestep too small". The bench clock now starts
+one period after the ramp. The measured cycles and the trims are unchanged,
+since the clock keeps its phase. The charge reader also keeps only the last row
+of a run of equal times, and still refuses time that goes back.
+
+## Extracted core: plate coupling to the dump line
+
+In the first drawing the tracks of ca2 and cb2 had different neighbours. ca2
+had 10.6 fF of coupling to dmp_low and cb2 2.1 fF, so the dump line's 1.8 V
+edge put about 15 fC of differential charge on path 2's plates, 12 % of its NRZ
+charge. Path 2 read 15.1 % at ss (delay 0.5, fast mode). Both plates of each
+capacitor, and both dump ends, now run on neighbouring tracks of one length with
+an empty track on either side, and the pins of every device leave in one fixed
+order, so that the A and B devices of a pair see the same lines. The couplings
+became 1.5 and 1.6 fF and path 2 read 9.9 % at the same point
+(doc/attempts/charge_error_extracted-1.md).
+
+## Extracted core: unequal clock and decision chains
+
+A placement with the clock chain next to the window gates and the decision chain
+at the other end of the standard-cell row gave the two chains different wiring,
+and the window grew by about 1.5 ns at tt. Path 1 read 9.7 % at tt (delay 0.5,
+fast mode). The chains are now interleaved stage by stage, every chain MIM sits
+over its own inverter, and the stand-in loads of the decision chain sit beside
+the clear gates, so both chains carry the same wiring (5.2 % at the same point).
+
+## Path 2 park gates behind the steering gates
+
+In the extracted core the park switch of path 2's sink let go about 0.6 ns before
+its steering switch took over at ss. The sink node fell by 0.3 V meanwhile and
+took that charge from the plate once the switch closed, which made path 2 read
+about 9 % high in both directions. The park gates of path 2 now take the outputs
+of path 2's own steering gates, so a park switch lets go one gate delay after its
+steering switch has closed. Path 2 went from 9.9 to 6.8 % at ss (delay 0.5, fast
+mode). Path 2 gates two to three times wider, and park switches as wide as the
+steering switches, moved nothing that lasted and were taken back
+(doc/attempts/charge_error_extracted-2.md).
+
+## Extracted core: slow delay chains
+
+With the drawn wiring both delay chains of the control generator took about
+4.7 ns at ss, against about 2 ns meant, because the taps ck_b and ck_c (and
+dl_b and dl_c) run to the clear gates and carry about 25 fF each beside their
+MIM. The window and the dump then came late, the dump had only about three time
+constants before the next clock edge at a delay of 0.5, and C_C1 still held
+22 mV at that edge at ss. Each chain MIM is now what its stage needs less its
+wiring, TB and T take the next cell size, and path 1's units are 2 % narrower
+than the reference units, since path 1 still put back 2 to 6 % more than the
+lost area at small delays (doc/attempts/charge_error_extracted-3.md).
+
+## Extracted core: bias lines beside switching lines
+
+With the tracks packed by length alone, nbias (the gate line of every NMOS charge
+unit) ran beside CHN for a long stretch of the channel, with 8.4 fF of coupling
+to CHN against 4.1 fF to CHP, and ib3 (the NMOS cascode gates) had 8.0 fF to
+path 2's NMOS steering gate. Each window edge kicked the units' bias, and in the
+slow mode, where the units run at a quarter of the current, the bias recovered
+four times slower. Path 2 then missed by 4 to 10 % in the slow mode at delays
+0.3 and 0.5, with falling changes further off than rising ones. The bias lines
+and the mirror nodes now sit on a block of tracks of their own with an empty
+track at either end. Path 1 came within 2.6 % in the slow mode at every corner
+(doc/attempts/charge_error_extracted-4.md).
+
+## Charge rows still missed on the extracted core
+
+Four of the eighteen points of charge_error miss after four recorded attempts
+(doc/attempts/charge_error_extracted-1.md to -4.md): the fast mode at ss, delay
+0.1, where path 1 puts back about 5 % too much in both directions, and the slow
+mode on path 2 at tt (delay 0.5) and ff (0.3 and 0.5), up to 8 % too much. The
+fast-mode excess at ss does not depend on the delay, which points at the window
+against the DAC edge at that corner. The slow-mode excess of path 2 grows with the
+delay and with the corner's speed, and narrower path 2 units moved the fast mode
+far more than their width, so path 2's mirror responds to its own wiring in a way
+that the attempts did not pin down. The next step is to take the window timing
+and path 2's mirror nodes apart on the extracted core, one term at a time.
