@@ -24,8 +24,9 @@ compensation puts back the feedback charge that the late DAC edge loses.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ctdsm.toml` and one
-`signoff run signoff/qcore.toml` on the working tree that became commit COMMIT.
+The figures below come from one run of `.ci/run` on commit 6066334, in a clean
+clone with an empty HOME (`signoff run signoff/qcore.toml` and
+`signoff run signoff/ctdsm.toml`).
 The quantizer and compensation core (qcore) is simulated from its extracted
 layout in every bench that holds it. The op-amps, the DAC, ccnet and the loop
 filter are schematics with estimated wire loads. Corners are tt (1.8 V, 27 C),
@@ -301,15 +302,13 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL or when either configuration gives no verdict.
 
-`.ci/run` took 17.8 minutes of wall time and 118.3 CPU-minutes on an otherwise
-idle 8-core machine on commit 6f97cad, and 16.1 minutes and 106.1 CPU-minutes on
-56b1d8c, which changes only documents and gave the same figures. Both are within
-the 120 CPU-minutes the project allows. The four loop runs take 14 to 16
-CPU-minutes each and the 38 core runs (one of them for the planted fault) about
-1.3 to 1.4 each. The margin is no larger than the machine's own scatter. The same
-37 core runs took 46.2, 53.7, 52.0 and 47.7 CPU-minutes in four CI runs, and the
-whole of CI printed 115.9 and 126.3 CPU-minutes on b405773 and 3930c0b, with the
-loops still measuring at trtol 7.
+`.ci/run` took 15.6 minutes of wall time and 111.7 CPU-minutes on an otherwise
+idle 8-core machine on commit 6066334, within the 140 CPU-minutes allowed for the
+drawn core. The qcore configuration (extraction, DRC, LVS, three runs of its
+bench and two planted faults) takes about 7 CPU-minutes. From the run folders'
+times, the four loop runs took 11.0 to 13.4 minutes each with the extracted core,
+and the 37 core runs 57.0 minutes in all (1.0 to 2.2 each). The machine's own scatter is about a tenth: the
+same core runs took 46.2 to 53.7 CPU-minutes in four earlier CI runs.
 
 ## Known behaviour
 
