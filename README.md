@@ -245,7 +245,9 @@ an even-order distortion, and a difference between changes after a change and
 isolated ones shows a residue carried from one dump to the next. Both go to the
 model, which the worst-cycle figure alone cannot feed.
 
-Every transient deck runs gear, because the trapezoidal rule rings step by step on
+The core deck starts its clock one period after the supply ramp and solves
+without KLU, since the extracted core stalled in the slow mode otherwise
+(doc/failures.md). Every transient deck runs gear, because the trapezoidal rule rings step by step on
 the compensation's port currents, and in the slow-mode loop its error slipped the
 bitstream as an input offset of about 0.04 FS would. The time step is a 25th of a
 period, and every transient deck takes device bypass, which saves about 30 % of the
@@ -307,8 +309,9 @@ idle 8-core machine on commit 6066334, within the 140 CPU-minutes allowed for th
 drawn core. The qcore configuration (extraction, DRC, LVS, three runs of its
 bench and two planted faults) takes about 7 CPU-minutes. From the run folders'
 times, the four loop runs took 11.0 to 13.4 minutes each with the extracted core,
-and the 37 core runs 57.0 minutes in all (1.0 to 2.2 each). The machine's own scatter is about a tenth: the
-same core runs took 46.2 to 53.7 CPU-minutes in four earlier CI runs.
+and the 37 core runs 57.0 minutes in all (1.0 to 2.2 each). The machine's own
+scatter is about a tenth: the same core runs took 46.2 to 53.7 CPU-minutes in
+four earlier CI runs.
 
 ## Known behaviour
 
