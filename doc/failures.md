@@ -351,3 +351,16 @@ delay and with the corner's speed, and narrower path 2 units moved the fast mode
 far more than their width, so path 2's mirror responds to its own wiring in a way
 that the attempts did not pin down. The next step is to take the window timing
 and path 2's mirror nodes apart on the extracted core, one term at a time.
+
+## Rule failures in the first drawing
+
+The first drawing of the core passed LVS but failed DRC in five ways (signoff's
+KLayout and Magic decks). Contact rows placed each cut at its own rounded centre,
+so neighbours came 0.005 um under the mcon and licon spacing, and every row now
+steps from one rounded first cut. Tap ring contacts at the corners came 0.14 um
+apart diagonally and now start 0.3 um from each corner. Via landings 0.33 um tall
+on 0.30 um straps left met1 notches beside the drain columns, and the landings are
+now as tall as the straps. The top-plate pad of each MIM sat 0.8 um from its own
+capm and bottom plate, inside the 1.2 um (KLayout) and 1.34 um (Magic) rules, and
+now sits 1.5 um away. Tracks of nets with a single pin on one side were shorter
+than the met3 area rule allows and are now at least 0.5 um long.
