@@ -66,29 +66,23 @@ def cut_positions(start, stop, size, pitch):
     return [round(first + index * pitch, 3) for index in range(count)]
 
 
-# via landings, each a cut with its metal on both sides
-def via1(canvas, x, y):
-    canvas.square("via1", x, y, 0.15)
-    canvas.rect("met1", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
-    canvas.rect("met2", x - 0.14, y - 0.165, x + 0.14, y + 0.165)
+# Via landings: the cut, its size, and the half width and half height of the
+# metal below and above it
+VIAS = {
+    "via1": (0.15, ("met1", 0.16, 0.15), ("met2", 0.14, 0.165)),
+    "via2": (0.2, ("met2", 0.14, 0.19), ("met3", 0.17, 0.17)),
+    "via3": (0.2, ("met3", 0.17, 0.19), ("met4", 0.17, 0.17)),
+    "mcon": (0.17, ("met1", 0.16, 0.15), None),
+}
 
 
-def via2(canvas, x, y):
-    canvas.square("via2", x, y, 0.2)
-    canvas.rect("met2", x - 0.14, y - 0.19, x + 0.14, y + 0.19)
-    canvas.rect("met3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-
-
-def via3(canvas, x, y):
-    canvas.square("via3", x, y, 0.2)
-    canvas.rect("met3", x - 0.17, y - 0.19, x + 0.17, y + 0.19)
-    canvas.rect("met4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-
-
-def licon_mcon(canvas, x, y):
-    """Contact from li to met1 with its pad."""
-    canvas.square("mcon", x, y, 0.17)
-    canvas.rect("met1", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+def via(canvas, cut, x, y):
+    size, *metals = VIAS[cut]
+    canvas.square(cut, x, y, size)
+    for metal in metals:
+        if metal:
+            name, half_width, half_height = metal
+            canvas.rect(name, x - half_width, y - half_height, x + half_width, y + half_height)
 
 
 # MOS transistor

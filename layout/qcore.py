@@ -555,11 +555,11 @@ def pack_tracks(extents):
 
 def land(canvas, pin):
     if pin.kind == "li":
-        devices.licon_mcon(canvas, pin.x, pin.y)
+        devices.via(canvas, "mcon", pin.x, pin.y)
     if pin.kind in ("li", "m1"):
-        devices.via1(canvas, pin.x, pin.y)
+        devices.via(canvas, "via1", pin.x, pin.y)
     else:
-        devices.via2(canvas, pin.x, pin.y)
+        devices.via(canvas, "via2", pin.x, pin.y)
 
 
 def assemble(layout, rows):
@@ -638,11 +638,11 @@ def assemble(layout, rows):
             land(top, pin)
             lo, hi = sorted((pin.y, y))
             top.rect("met2", pin.x - 0.14, lo - 0.19, pin.x + 0.14, hi + 0.19)
-            devices.via2(top, pin.x, y)
+            devices.via(top, "via2", pin.x, y)
     for jumper in jumpers:
         ys = [track_y[row](packed[row][0][jumper.net]) for row in (0, 1)]
         for y in ys:
-            devices.via3(top, jumper.x, y)
+            devices.via(top, "via3", jumper.x, y)
         top.rect("met4", jumper.x - 0.17, min(ys) - 0.17, jumper.x + 0.17, max(ys) + 0.17)
 
     # ports on their tracks
