@@ -306,12 +306,14 @@ SIGNOFF FAIL or when either configuration gives no verdict.
 
 `.ci/run` took 15.6 minutes of wall time and 111.7 CPU-minutes on an otherwise
 idle 8-core machine on commit 6066334, within the 140 CPU-minutes allowed for the
-drawn core. The qcore configuration (extraction, DRC, LVS, three runs of its
-bench and two planted faults) takes about 7 CPU-minutes. From the run folders'
-times, the four loop runs took 11.0 to 13.4 minutes each with the extracted core,
-and the 37 core runs 57.0 minutes in all (1.0 to 2.2 each). The machine's own
-scatter is about a tenth: the same core runs took 46.2 to 53.7 CPU-minutes in
-four earlier CI runs.
+drawn core, and 22.9 minutes and 167.5 CPU-minutes on commit 475433c, over that
+budget. The two commits draw the same geometry and gave the same figures. In the
+second run every simulation took longer by a similar share (loop runs 16.9 to
+20.6 minutes against 11.0 to 13.4, from the run folders' times), and nothing else
+ran on the machine, so the margin to 140 is smaller than this machine's scatter.
+The qcore configuration (extraction, DRC, LVS, three runs of its bench and two
+planted faults) takes about 7 CPU-minutes, and the 37 core runs took 57.0 minutes
+in all in the first run (1.0 to 2.2 each).
 
 ## Known behaviour
 
