@@ -9,6 +9,11 @@ an exponential dump. The states are the differential integrator outputs in volts
 v is the DAC (old decision for t_d after each edge, then the new one), and c the
 compensation, which returns the lost area (v_new - v_old) t_d as a pulse of time
 constant tau starting at t_d. Every RC product is scaled by rho for the corners.
+
+The dump empties its charge by exp(-step / tau) each step, and the loop starts
+from a decision of -1 with the compensation empty, as the real-number model
+does after reset, so that the model with every circuit effect off gives the
+same bitstream.
 """
 
 import argparse
@@ -24,16 +29,20 @@ PERIOD = 1 / 32e6
 DESIGN = {"r_in": 25e3, "c1": 12e-12, "r_12": 26.04e3, "c2": 6e-12, "r_d2": 125e3, "r_g": 289.5e3}
 
 
-def simulate(drive, rho, eps=0.0, delay=0.5, tau=0.08, steps=32, values=DESIGN):
+def simulate(drive, rho, eps=0.0, delay=0.5, tau=0.08, steps=32, values=DESIGN, compensate=True):
     gain_in = PERIOD / (values["r_in"] * values["c1"] * rho)
     gain_res = PERIOD / (values["r_g"] * values["c1"] * rho)
     gain_12 = PERIOD / (values["r_12"] * values["c2"] * rho)
     gain_d2 = PERIOD / (values["r_d2"] * values["c2"] * rho)
     step = 1.0 / steps
     phases = (np.arange(steps) + 0.5) * step
-    dump = np.where(phases >= delay, delay * np.exp(-(phases - delay) / tau) / tau, 0.0)
+    keep = np.exp(-step / tau)
+    since = np.arange(steps) - np.count_nonzero(phases < delay)
+    dump = np.where(since >= 0, delay * (1 - keep) * keep ** np.maximum(since, 0) / step, 0.0)
+    if not compensate:
+        dump[:] = 0.0
     x1 = x2 = 0.0
-    old = 1.0
+    old = -1.0
     bits = np.empty(len(drive))
     peak1 = peak2 = 0.0
     for k, u in enumerate(drive):
