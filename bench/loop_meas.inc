@@ -3,14 +3,25 @@
 * bitstream, Q sampled late in each of the 256 measured cycles
 let k = 0
 let bsum = 0
+let changes = 0
+let last = 0
 while k < 256
   let ts = tmeas0 + (k + 0.9)*tper
   meas tran qk find v(q) at=$&ts
-  let bsum = bsum + 2*qk/vdd - 1
+  let bit = 2*qk/vdd - 1
+  let bsum = bsum + bit
+  if k > 0
+    if bit*last < 0
+      let changes = changes + 1
+    end
+  end
+  let last = bit
   let k = k + 1
 end
 let bm = bsum/256
+let cs = changes/255
 echo "bit_mean = $&bm"
+echo "change_share = $&cs"
 
 * integrator swings, differential peak
 let v1d = v(xdut.outp1) - v(xdut.outn1)

@@ -1,13 +1,14 @@
 Loop filter noise with the switches held and the compensation counted, input-referred (an estimate)
 .include ../ip/ctdsm.spice
 .include ../ip/ccsw.spice
+.include ../ip/ccnet.spice
 
-* Change statistics of the ideal loop at delay 0.5 (tools/ideal_loop.py --changes).
-* density is the highest share of change cycles over input amplitude and RC spread.
-* boundary is the highest share of cycles whose change flag differs from the next.
-.param density=0.76 delay=0.5 boundary=1.0
+* The in-band rule of the earlier estimates, kept for comparison: a change
+* density of 0.76 times the delay. The folded term and kT/C_C take the density
+* from the change spectra instead.
+.param density=0.76 delay=0.5
 .param weight={density*delay}
-.param cc1=1.6p cc2=0.32p
+.csparam weight={weight} delay={delay}
 
 Vdda vdda 0 {vdd}
 Vrp vrefp 0 1.4
@@ -62,76 +63,95 @@ Vcb1 cb1 0 1.0
 Vca2 ca2 0 0.8
 Vcb2 cb2 0 1.0
 
-* Plate noise into the virtual grounds. The gain sqrt(weight) stands for the
-* share of time the window's charge reaches them, which holds for the white
-* part. Flicker and other in-band noise of the core are counted the same way,
-* although the alternating sign moves most of it out of band. Each inductor
-* returns the held DC plate current to ground, and each capacitor passes the
-* noise into a virtual ground.
-Fc1p 0 nc1p Vca1 {sqrt(weight)}
+* differential plate current of each path, noiseless
+Hs1a s1a 0 Vca1 1
+Hs1 s1 s1a Vcb1 -1
+Hs2a s2a 0 Vca2 1
+Hs2 s2 s2a Vcb2 -1
+
+* Plate noise into the virtual grounds by the in-band rule, printed for
+* comparison only. Each inductor returns the held DC plate current to ground,
+* and each capacitor passes the noise into a virtual ground.
+Fc1p 0 nc1p Vca1 0
 Lc1p nc1p 0 1e12
 Cc1p nc1p vg1p 1
-Fc1n 0 nc1n Vcb1 {sqrt(weight)}
+Fc1n 0 nc1n Vcb1 0
 Lc1n nc1n 0 1e12
 Cc1n nc1n vg1n 1
-Fc2p 0 nc2p Vca2 {sqrt(weight)}
+Fc2p 0 nc2p Vca2 0
 Lc2p nc2p 0 1e12
 Cc2p nc2p vg2p 1
-Fc2n 0 nc2n Vcb2 {sqrt(weight)}
+Fc2n 0 nc2n Vcb2 0
 Lc2n nc2n 0 1e12
 Cc2n nc2n vg2n 1
 
-* kT/C of C_C. Every cycle leaves kT/C_C on the plates after its dump or
-* clear, and a change cycle delivers the residue before it less the one after
-* it, so in band only a change flag that differs from the next one counts.
-* S_i = 2 k T C_C fs boundary, the noise current of R = 2 / (C_C fs boundary)
-Rk1 k1 0 {2/(cc1*32e6*boundary)}
-Vk1 k1 0 0
-Fk1p 0 vg1p Vk1 1
-Fk1n vg1n 0 Vk1 1
-Rk2 k2 0 {2/(cc2*32e6*boundary)}
-Vk2 k2 0 0
-Fk2p 0 vg2p Vk2 1
-Fk2n vg2n 0 Vk2 1
+* unit differential currents into the virtual grounds, for the transfers
+Iu1 vg1n vg1p dc 0 ac 0
+Iu2 vg2n vg2p dc 0 ac 0
 
-* parameters as voltages, so that .control can read them
-Vpar_weight pweight 0 {weight}
-R_pweight pweight 0 1meg
-Vpar_rk1 prk1 0 {2/(cc1*8e6*boundary)*1e-3}
-R_prk1 prk1 0 1meg
-Vpar_rk2 prk2 0 {2/(cc2*8e6*boundary)*1e-3}
-R_prk2 prk2 0 1meg
+* C_C at the corner, from the current through each held plate of a spare copy
+XCC ma1 mb1 md1 md1 ma2 mb2 md2 md2 0 0 0 0 0 ccnet
+Vma1 ma1 0 dc 0.9 ac 1
+Vmb1 mb1 0 dc 0.9
+Vma2 ma2 0 dc 0.9 ac 1
+Vmb2 mb2 0 dc 0.9
 
+Btemp ptemp 0 v=temper
+
+* The deck prints no figure. bench/noise_post.py folds the plate spectra
+* written here with the change spectra of the ideal loop, adds kT/C_C and
+* prints every part.
 .control
 set num_threads=1
-op
-let gcomp = sqrt(v(pweight))
-let rk1s = v(prk1)*1e3
-let rk2s = v(prk2)*1e3
-set gc = "$&gcomp"
-set rk1 = "$&rk1s"
-set rk2 = "$&rk2s"
+set wr_singlescale
+set wr_vecnames
+let gain = sqrt(weight)
+set rule = "$&gain"
 
-* filter alone, then with the core, then with kT/C
+op
+let celsius = v(ptemp)
+echo "temperature $&celsius" > noise_totals.txt
+echo "delay $&delay" >> noise_totals.txt
+echo "weight $&weight" >> noise_totals.txt
+
+* fast mode
+* filter alone, then with the in-band rule
+noise v(outp2,outn2) vsig dec 200 1k 500k
+let total = inoise_total
+echo "fast filter $&total" >> noise_totals.txt
+alter fc1p gain=$rule
+alter fc1n gain=$rule
+alter fc2p gain=$rule
+alter fc2n gain=$rule
+noise v(outp2,outn2) vsig dec 200 1k 500k
+let total = inoise_total
+echo "fast rule $&total" >> noise_totals.txt
 alter fc1p gain=0
 alter fc1n gain=0
 alter fc2p gain=0
 alter fc2n gain=0
-alter fk1p gain=0
-alter fk1n gain=0
-alter fk2p gain=0
-alter fk2n gain=0
-noise v(outp2,outn2) vsig dec 40 1k 500k
-alter fc1p gain=$gc
-alter fc1n gain=$gc
-alter fc2p gain=$gc
-alter fc2n gain=$gc
-noise v(outp2,outn2) vsig dec 40 1k 500k
-alter fk1p gain=1
-alter fk1n gain=1
-alter fk2p gain=1
-alter fk2n gain=1
-noise v(outp2,outn2) vsig dec 40 1k 500k
+
+* plate noise to many clocks, since the window's aliases fold it too
+noise v(s1) vsig dec 20 1k 1g
+setplot previous
+wrdata noise_fast_plate1.dat onoise_spectrum
+noise v(s2) vsig dec 20 1k 1g
+setplot previous
+wrdata noise_fast_plate2.dat onoise_spectrum
+
+* gain, then each virtual ground's transfer to the output
+ac dec 200 1k 500k
+wrdata noise_fast_gain.dat mag(v(outp2,outn2)) mag(i(vmb1)) mag(i(vmb2))
+alter vsig acmag=0
+alter iu1 acmag=0.5
+ac dec 200 1k 500k
+wrdata noise_fast_vg1.dat mag(v(outp2,outn2))
+alter iu1 acmag=0
+alter iu2 acmag=0.5
+ac dec 200 1k 500k
+wrdata noise_fast_vg2.dat mag(v(outp2,outn2))
+alter iu2 acmag=0
+alter vsig acmag=1
 
 * slow mode
 alter vrate dc=0
@@ -139,44 +159,37 @@ alter iib1 dc=5u
 alter iib2 dc=5u
 alter fibf gain=0
 alter fibs gain=1
-alter rk1 resistance=$rk1
-alter rk2 resistance=$rk2
+noise v(outp2,outn2) vsig dec 200 1k 125k
+let total = inoise_total
+echo "slow filter $&total" >> noise_totals.txt
+alter fc1p gain=$rule
+alter fc1n gain=$rule
+alter fc2p gain=$rule
+alter fc2n gain=$rule
+noise v(outp2,outn2) vsig dec 200 1k 125k
+let total = inoise_total
+echo "slow rule $&total" >> noise_totals.txt
 alter fc1p gain=0
 alter fc1n gain=0
 alter fc2p gain=0
 alter fc2n gain=0
-alter fk1p gain=0
-alter fk1n gain=0
-alter fk2p gain=0
-alter fk2n gain=0
-noise v(outp2,outn2) vsig dec 40 1k 125k
-alter fc1p gain=$gc
-alter fc1n gain=$gc
-alter fc2p gain=$gc
-alter fc2n gain=$gc
-noise v(outp2,outn2) vsig dec 40 1k 125k
-alter fk1p gain=1
-alter fk1n gain=1
-alter fk2p gain=1
-alter fk2n gain=1
-noise v(outp2,outn2) vsig dec 40 1k 125k
 
-* parts in quadrature
-let ff = noise2.inoise_total*1e6
-let fc = sqrt(noise4.inoise_total^2 - noise2.inoise_total^2)*1e6
-let fk = sqrt(noise6.inoise_total^2 - noise4.inoise_total^2)*1e6
-let ft = noise6.inoise_total*1e6
-let sf = noise8.inoise_total*1e6
-let sc = sqrt(noise10.inoise_total^2 - noise8.inoise_total^2)*1e6
-let sk = sqrt(noise12.inoise_total^2 - noise10.inoise_total^2)*1e6
-let st = noise12.inoise_total*1e6
-echo "vn_fast_filter_uv = $&ff"
-echo "vn_fast_comp_uv = $&fc"
-echo "vn_fast_ktc_uv = $&fk"
-echo "vn_fast_uv = $&ft"
-echo "vn_slow_filter_uv = $&sf"
-echo "vn_slow_comp_uv = $&sc"
-echo "vn_slow_ktc_uv = $&sk"
-echo "vn_slow_uv = $&st"
+noise v(s1) vsig dec 20 1k 1g
+setplot previous
+wrdata noise_slow_plate1.dat onoise_spectrum
+noise v(s2) vsig dec 20 1k 1g
+setplot previous
+wrdata noise_slow_plate2.dat onoise_spectrum
+
+ac dec 200 1k 125k
+wrdata noise_slow_gain.dat mag(v(outp2,outn2)) mag(i(vmb1)) mag(i(vmb2))
+alter vsig acmag=0
+alter iu1 acmag=0.5
+ac dec 200 1k 125k
+wrdata noise_slow_vg1.dat mag(v(outp2,outn2))
+alter iu1 acmag=0
+alter iu2 acmag=0.5
+ac dec 200 1k 125k
+wrdata noise_slow_vg2.dat mag(v(outp2,outn2))
 .endc
 .end
