@@ -4,12 +4,19 @@ PYTHON ?= python3
 # KLayout's Python, which has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test check layout plots lock crossings convergence clean
+.PHONY: all sim test check layout plots lock crossings convergence sweep clean
 
 all: test
 
+SIM_FOLDER := build/signoff/ctdsm.sim.loop_fast/spec/loop_fast/tt
+
 sim: layout
+	@echo "Runs the whole modulator on transistors at tt (fast mode, 0.25 FS DC, the"
+	@echo "extracted core, 297 cycles), then the blocks at that corner and the model beside"
+	@echo "it. It takes about 20 CPU-minutes on one core and prints nothing until the end."
 	signoff sim $(CONFIG) loop_fast --corner tt
+	@echo "Waveforms: $(SIM_FOLDER)/loop/loop.raw (ngspice raw), with its deck and log beside it."
+	@echo "Block runs and the model: $(SIM_FOLDER)/blocks_fast, core_fast, noise and model."
 
 test:
 	$(PYTHON) -m pytest -q
@@ -26,6 +33,19 @@ check: test layout
 	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG); whole=$$?; exit $$((core || whole))
 
 plots: doc/qcore_layout.png
+	$(PYTHON) doc/plots.py $(PLOTS_FROM)
+
+# Model figures come from a whole run by default. PLOTS_FROM can point
+# doc/plots.py at other folders (--model, --noise, --values, --corners).
+PLOTS_FROM ?=
+
+# Model sweeps too long for CI, on one corner's block parameters, into
+# doc/sweeps.md. SWEEP_CORNER=ss or ff runs another corner.
+SWEEP_CORNER ?= tt
+
+sweep: layout
+	signoff sim $(CONFIG) model --corner $(SWEEP_CORNER)
+	$(PYTHON) tools/sweep.py --run build/signoff/ctdsm.sim.model/spec/model/$(SWEEP_CORNER)
 
 doc/qcore_layout.png: build/gds/qcore.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=1800

@@ -40,4 +40,7 @@ meas tran ia avg i(vdda) from=$&tmeas0 to=$&tfull
 meas tran id avg i(vddd) from=$&tmeas0 to=$&tfull
 let pmw = -(ia + id)*vdd*1000
 echo "power_mw = $&pmw"
+
+* saved waveforms, for a look at the run
+write loop.raw
 .endc
