@@ -39,8 +39,8 @@ def print_parameters(mode, params):
     print(f"{mode}_opamp1_gbw_mhz = {params['GBW_1'] / 1e6:.2f}")
     print(f"{mode}_opamp2_gbw_mhz = {params['GBW_2'] / 1e6:.2f}")
     print(f"{mode}_i_dac1_ua = {params['I_DAC1'] * 5e5:.4f}")
-    print(f"{mode}_gain1_rise_single = {params['GAIN1_RISE_SINGLE']:.4f}")
-    print(f"{mode}_gain2_rise_single = {params['GAIN2_RISE_SINGLE']:.4f}")
+    for name in simulate.GAINS + simulate.LATES:
+        print(f"{mode}_{name.lower()} = {params[name]:.4f}")
     print(f"{mode}_noise_nv_rthz = {params['NOISE_DENSITY'] ** 0.5 * 1e9:.2f}")
 
 

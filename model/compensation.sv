@@ -2,17 +2,19 @@
 //
 // The charge source fills C_C while CHP or CHN is high, the dump empties it
 // into the virtual ground with time constant TAU while DMP is high, and CLR
-// empties it without a trace. The four gains scale the dumped charge of a
-// change cycle by its direction and by whether the cycle before changed too,
-// as the core testbench measures them.
+// empties it without a trace. A change cycle delivers GAIN times its window's
+// charge before the next rising edge and LATE times it in the first step after
+// that edge, each by the direction of the change. The core testbench sees the
+// late part as the difference between a change after a change and an isolated
+// one of the other direction, since it counts charge between rising edges.
 module compensation #(
   parameter real DT = 1e-9,
   parameter real CHARGE = 80e-6,     // charge current, differential equivalent, A
   parameter real TAU = 2.9e-9,       // dump time constant, s
-  parameter real RISE_SINGLE = 1.0,
-  parameter real RISE_REPEAT = 1.0,
-  parameter real FALL_SINGLE = 1.0,
-  parameter real FALL_REPEAT = 1.0
+  parameter real GAIN_RISE = 1.0,
+  parameter real GAIN_FALL = 1.0,
+  parameter real LATE_RISE = 0.0,
+  parameter real LATE_FALL = 0.0
 ) (
   input  logic tick,
   input  logic clk,
@@ -25,24 +27,19 @@ module compensation #(
 );
   localparam real KEEP = $exp(-DT / TAU);
 
-  real q = 0.0, next;
-  real gain;
-  logic changed = 1'b0, changed_before = 1'b0;
+  real q = 0.0, next, window = 0.0, late = 0.0;
+  logic changed = 1'b0;
 
-  // change history, for the gain of the cycle being dumped
+  // the late part of the cycle that ends, for the first step of the next
   always @(posedge clk) begin
-    changed_before <= changed;
+    late = changed ? -(d ? LATE_RISE : LATE_FALL) * window / DT : 0.0;
     changed <= 1'b0;
   end
   always @(d) if (clk) changed <= 1'b1;
 
-  always @*
-    if (d) gain = changed_before ? RISE_REPEAT : RISE_SINGLE;
-    else   gain = changed_before ? FALL_REPEAT : FALL_SINGLE;
-
   // The dump delivers what C_C loses over the step, from the charge at its
   // start, so the integrators see it in the same step.
-  assign current = (dmp && !chp && !chn) ? -gain * q * (1.0 - KEEP) / DT : 0.0;
+  assign current = late + ((dmp && !chp && !chn) ? -(d ? GAIN_RISE : GAIN_FALL) * q * (1.0 - KEEP) / DT : 0.0);
 
   // The clear at the start of a cycle comes before the window in the circuit,
   // so a step with both clears and then charges.
@@ -52,6 +49,8 @@ module compensation #(
     if (chp) next = next + CHARGE * DT;
     else if (chn) next = next - CHARGE * DT;
     else if (dmp) next = next * KEEP;
+    if (chp || chn) window <= next;
     q <= next;
+    late <= 0.0;
   end
 endmodule

@@ -21,14 +21,14 @@ module ctdsm_model #(
   parameter real GBW_2 = 100e6,
   parameter real VMAX = 1.2,
   parameter real TAU = 2.9e-9,
-  parameter real GAIN1_RISE_SINGLE = 1.0,
-  parameter real GAIN1_RISE_REPEAT = 1.0,
-  parameter real GAIN1_FALL_SINGLE = 1.0,
-  parameter real GAIN1_FALL_REPEAT = 1.0,
-  parameter real GAIN2_RISE_SINGLE = 1.0,
-  parameter real GAIN2_RISE_REPEAT = 1.0,
-  parameter real GAIN2_FALL_SINGLE = 1.0,
-  parameter real GAIN2_FALL_REPEAT = 1.0,
+  parameter real GAIN1_RISE = 1.0,
+  parameter real GAIN1_FALL = 1.0,
+  parameter real LATE1_RISE = 0.0,
+  parameter real LATE1_FALL = 0.0,
+  parameter real GAIN2_RISE = 1.0,
+  parameter real GAIN2_FALL = 1.0,
+  parameter real LATE2_RISE = 0.0,
+  parameter real LATE2_FALL = 0.0,
   parameter bit COMPENSATE = 1'b1,
   parameter real OFFSET = 0.0,
   parameter real NOISE_DENSITY = 0.0,
@@ -72,12 +72,12 @@ module ctdsm_model #(
   // The charge current is twice the path's DAC current, which returns the
   // area 2 I t_d that the late edge loses in a change cycle.
   compensation #(.DT(DT), .CHARGE(COMPENSATE ? 2.0 * I_DAC1 : 0.0), .TAU(TAU),
-                 .RISE_SINGLE(GAIN1_RISE_SINGLE), .RISE_REPEAT(GAIN1_RISE_REPEAT),
-                 .FALL_SINGLE(GAIN1_FALL_SINGLE), .FALL_REPEAT(GAIN1_FALL_REPEAT))
+                 .GAIN_RISE(GAIN1_RISE), .GAIN_FALL(GAIN1_FALL),
+                 .LATE_RISE(LATE1_RISE), .LATE_FALL(LATE1_FALL))
     u_comp1 (.tick, .clk, .d, .chp, .chn, .dmp, .clr, .current(i_comp1));
 
   compensation #(.DT(DT), .CHARGE(COMPENSATE ? 2.0 * I_DAC2 : 0.0), .TAU(TAU),
-                 .RISE_SINGLE(GAIN2_RISE_SINGLE), .RISE_REPEAT(GAIN2_RISE_REPEAT),
-                 .FALL_SINGLE(GAIN2_FALL_SINGLE), .FALL_REPEAT(GAIN2_FALL_REPEAT))
+                 .GAIN_RISE(GAIN2_RISE), .GAIN_FALL(GAIN2_FALL),
+                 .LATE_RISE(LATE2_RISE), .LATE_FALL(LATE2_FALL))
     u_comp2 (.tick, .clk, .d, .chp, .chn, .dmp, .clr, .current(i_comp2));
 endmodule

@@ -34,8 +34,8 @@ IDEAL = {"R_IN": 25e3, "R_12": 26.04e3, "R_G": 289.5e3, "C1": 12e-12, "C2": 6e-1
          "I_DAC1": 1 / 25e3, "I_DAC2": 1 / 125e3, "A0_1": 1e12, "GBW_1": 1e15, "A0_2": 1e12,
          "GBW_2": 1e15, "VMAX": 1e3, "TAU": 0.08 / 32e6, "OFFSET": 0.0, "NOISE_DENSITY": 0.0}
 
-GAINS = [f"GAIN{path}_{direction}_{kind}" for path in (1, 2)
-         for direction in ("RISE", "FALL") for kind in ("SINGLE", "REPEAT")]
+GAINS = [f"GAIN{path}_{direction}" for path in (1, 2) for direction in ("RISE", "FALL")]
+LATES = [f"LATE{path}_{direction}" for path in (1, 2) for direction in ("RISE", "FALL")]
 FIGURE = re.compile(r"^([a-z0-9_]+) = ([-+0-9.eE]+)$")
 
 
@@ -46,6 +46,7 @@ class ModelError(Exception):
 def ideal_parameters(clock=32e6, delay=0.5, compensate=True):
     params = dict(IDEAL, PERIOD=1 / clock, DELAY=delay, COMPENSATE=compensate)
     params.update({name: 1.0 for name in GAINS})
+    params.update({name: 0.0 for name in LATES})
     return params
 
 
@@ -53,8 +54,12 @@ def block_parameters(mode, blocks, core, noise, vdd):
     """Model parameters of one mode from the figures of its block runs.
 
     The core's charge figures are the charge of a change cycle in percent of the
-    ideal NRZ charge, so the error e of a class is put on the compensation,
-    whose share of the charge is 2 t_d: its gain is 1 + e / (2 t_d).
+    ideal NRZ charge, counted between rising edges. An isolated change of one
+    direction gives the compensation's own gain, its error e put on the
+    compensation, whose share of the charge is 2 t_d: 1 + e / (2 t_d). A change
+    after a change of the other direction reads less by what that change
+    delivers after the edge (its dump runs past the edge and its residue
+    outlasts the clear), which is the late part of the other direction.
     """
     setting = MODES[mode]
     try:
@@ -80,10 +85,13 @@ def block_parameters(mode, blocks, core, noise, vdd):
             "NOISE_DENSITY": (noise[f"vn_{mode}_uv"] * 1e-6) ** 2 / (setting["band"] - 1e3),
         }
         delay = core["eld_frac"]
-        for name in GAINS:
-            path, direction, kind = name[4], name.split("_")[1].lower(), name.split("_")[2].lower()
-            share = abs(core[f"charge{path}_{direction}_{kind}_pct"]) / 100
-            params[name] = 1 + (share - 1) / (2 * delay)
+        for path in (1, 2):
+            for direction, other in (("rise", "fall"), ("fall", "rise")):
+                single = abs(core[f"charge{path}_{direction}_single_pct"]) / 100
+                params[f"GAIN{path}_{direction.upper()}"] = 1 + (single - 1) / (2 * delay)
+                late = (abs(core[f"charge{path}_{other}_single_pct"])
+                        - abs(core[f"charge{path}_{other}_repeat_pct"])) / 100
+                params[f"LATE{path}_{direction.upper()}"] = late / (2 * delay)
     except KeyError as exc:
         raise ModelError(f"block figure {exc.args[0]} is missing") from exc
     for name, value in params.items():
@@ -112,6 +120,8 @@ def header(params, steps=STEPS, measured=True):
         lines.append(f"localparam real {name} = {float(params[name])!r};")
     for name in GAINS:
         lines.append(f"localparam real {name} = {params[name] / (1 - residue)!r};")
+    for name in LATES:
+        lines.append(f"localparam real {name} = {float(params[name])!r};")
     return "\n".join(lines) + "\n"
 
 

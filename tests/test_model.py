@@ -59,11 +59,15 @@ NOISE = {"vn_fast_uv": 100.0, "vn_slow_uv": 100.0}
 
 
 def test_charge_figures_become_gains():
-    core = dict(CORE, charge1_rise_single_pct=98.0, charge2_fall_repeat_pct=-103.0)
+    core = dict(CORE, charge1_rise_single_pct=98.0, charge1_rise_repeat_pct=97.0, charge2_fall_repeat_pct=-103.0)
     params = simulate.block_parameters("fast", BLOCKS, core, NOISE, 1.8)
-    assert params["GAIN1_RISE_SINGLE"] == pytest.approx(0.98)
-    assert params["GAIN2_FALL_REPEAT"] == pytest.approx(1.03)
-    assert params["GAIN1_FALL_SINGLE"] == pytest.approx(1.0)
+    assert params["GAIN1_RISE"] == pytest.approx(0.98)
+    assert params["GAIN1_FALL"] == pytest.approx(1.0)
+    # a rise after a fall reads 1 % less: the fall delivers 1 % after the edge
+    assert params["LATE1_FALL"] == pytest.approx(0.01)
+    assert params["LATE1_RISE"] == pytest.approx(0.0)
+    assert params["LATE2_RISE"] == pytest.approx(-0.03)
+    assert params["GAIN2_FALL"] == pytest.approx(1.0)
     assert params["I_DAC1"] == pytest.approx(40e-6)
     assert params["NOISE_DENSITY"] == pytest.approx((100e-6) ** 2 / 499e3)
     slow = simulate.block_parameters("slow", BLOCKS, core, NOISE, 1.8)
