@@ -6,7 +6,10 @@ requirements and the plan, and again later from the plan and the specification
 alone, and a third time from the netlists and waveforms of the first whole
 modulator. Each row is a fault that could be shown with a concrete case. The
 last column names the testbench or run that shows the fix holds. Rows 13 and 14
-come from the second review and rows 15 to 22 from the third.
+come from the second review and rows 15 to 22 from the third. Rows N1 to N8
+come from a review of the charge and noise closure, which read the netlists,
+the noise testbench and its attempt records, and reran the noise testbench and
+an ideal loop.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +220,78 @@ come from the second review and rows 15 to 22 from the third.
      - minor
      - Both are described as known behaviour in the README, with their reason.
      - README
+   * - N1
+     - The noise testbench weighted the charge sources' plate noise by the
+       change density times the delay at its in-band density. The charge of a
+       cycle is (I_C + i_n) times the window times s_k = y_k - y_(k-1), and
+       s_k has no power in band, so flicker and the bias chain's low-frequency
+       noise were counted about twenty times over (path 1 read 126.9 uV where
+       the folded figure is 59.6 uV, tt, fast).
+     - serious
+     - The post of the noise testbench weights the plate density averaged
+       over the change spectrum of the ideal loop (the worst of 123 DC levels
+       and RC products) and prints the old in-band rule beside it, not
+       counted. tests/test_folding.py holds the folding to known answers:
+       white noise comes back at density times delay, 1/f noise with a 1 MHz
+       corner 23 dB below the rule.
+     - noise at every corner; tests/test_folding.py
+   * - N2
+     - The kT/C_C term carried one residue into the next change cycle. The
+       clear runs every cycle, so a change cycle delivers its clear residue
+       less its dump residue, independently: 16 rho kT C_C f_s rather than
+       8 kT C_C f_s b, about 1.5 times the power.
+     - serious
+     - The corrected term, with C_C as measured at the corner.
+     - noise vn_fast_ktc_uv and vn_slow_ktc_uv
+   * - N3
+     - ngspice integrates .noise on its own grid, and 40 points a decade read
+       142.5 uV where 400 read 135.1 uV.
+     - moderate
+     - Every band integral runs on 200 points a decade.
+     - noise
+   * - N4
+     - The noise rows were called out of reach with R_B as the main term.
+       Device by device R_B is 11.7 uV folded, and the corrected total is near
+       80 uV fast and 104 uV slow at tt, which a loop at a third of the
+       impedance can meet.
+     - serious
+     - signoff/pending gives the corrected figures and their cause. The fix is
+       the rescale that follows: R_IN and R_D1 near 8.3 k, C1 near 36 pF,
+       C_C three times larger, charge currents set by degeneration resistors
+       under cascodes, bias lines filtered near 200 kHz and a larger input
+       pair in op-amp 1.
+     - noise; power; the charge rows on the extracted core (after the rescale)
+   * - N5
+     - The loop filter misses on its own: with noiseless charge sources it
+       leaves about 60 uV at ss in the fast mode (resistors 39.9 uV, kT/C_C
+       38.4 uV, op-amp 1 through a noise gain of 2.09).
+     - serious
+     - As N4, the impedance of the whole loop comes down in the rescale.
+     - noise vn_fast_filter_uv and vn_fast_ktc_uv (after the rescale)
+   * - N6
+     - In the slow mode the charge units run at a quarter of the current in
+       weak inversion, and their white noise reads 46.7 uV against 38.6 uV in
+       the fast mode.
+     - moderate
+     - As N4, degeneration switched with RATE keeps the units' drop in the
+       slow mode.
+     - noise vn_slow_comp_uv (after the rescale)
+   * - N7
+     - A separate agreement bench ran the transistor loop a second time at
+       three corners only to compare its mean with the model, about 45
+       CPU-minutes.
+     - moderate
+     - loop_fast is a command bench that runs the loop deck and then the model
+       at the same corner with the fast-mode parameters of its own block runs,
+       and prints mean_gap and the change share of both bitstreams.
+     - loop_fast at every corner
+   * - N8
+     - The RC corners leave the SNDR rows little margin: an ideal loop with
+       these coefficients peaks near 56.6 dB at ss (RC products 1.265 of
+       nominal) before any circuit effect.
+     - moderate
+     - The model bench runs at every corner with every circuit effect in, from
+       the block runs at that corner. The capacitor trim held in reserve is
+       not needed while the model meets 56 dB at ss.
+     - model sndr_fast and sndr_slow at ss
+

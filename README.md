@@ -213,12 +213,14 @@ the core's subcircuits.
 
 | Bench | Deck | What it does | Figures |
 |---|---|---|---|
-| loop_fast | bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac |
-| loop_slow | bench/loop_slow.sp | the same at 8 MHz, RATE low, a quarter of the bias | the same |
+| loop_fast | bench/loop_fast.py (command) running bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles; then the blocks at the same corner (bench/model_blocks.sp, the core at delay 0.5, noise) and the model with the same input over 4096 cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac, change_share, and the model's model_bit_mean, model_change_share and mean_gap (the difference of the two means) |
+| loop_slow | bench/loop_slow.sp | the same deck at 8 MHz, RATE low, a quarter of the bias | bit_mean, power_mw, change_share |
 | core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 8-cycle pattern (1 1 0 0 0 1 0 1) that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
 | stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
 | qcore_charge | bench/qcore_charge.sp (signoff/qcore.toml) | the drawn core alone with ccnet, a real clock and reset, D driven half a period after CLK, rising in cycle 8 and falling in cycle 10, virtual grounds held at VCM through 200 ohm | charge1_err_pct (path 1, rising change, against 2 IB3 times the CLK to D delay), charge1_fall_err_pct, q1_fc, ib3_ua, td_ns |
-| noise | bench/noise.sp | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2; the compensation core held in its charge window, its plate noise weighted by the share of time it reaches the virtual grounds, and kT/C_C added | vn_fast_uv, vn_slow_uv and their filter, comp and ktc parts (estimates) |
+| noise | bench/noise.sp, bench/noise_post.py | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2, 200 points a decade; the compensation core held in its charge window, its plate noise folded by the change spectrum of the ideal loop, and kT/C_C per change cycle | vn_fast_uv, vn_slow_uv and their parts (estimates) |
+| model | bench/model_bench.py (command) | the blocks at the corner in both modes (op-amp gain and bandwidth, R and C of the loop filter, the core's change-cycle charges at delay 0.5, the noise bench), then the real-number model in Icarus at six input levels from -6 to -1 dBFS, 2^14 cycles each | sndr_fast_db, sndr_slow_db (peak over level), the block parameters |
+| logic | bench/logic.py (command, no corner) | the control generator's kit-cell netlist (written from ip/clg.spice by bench/clg_netlist.py) against model/clg.sv in Icarus, seeded decisions, delays 0.1 to 0.6 of a period in both modes, resets mid-sequence; a reset test from unknown latch states | failures, unknown_outputs |
 
 In every loop and core deck the delay line is eight kit inverters loaded by
 capacitors, with a second line at 1.57 times the load beside it that drives nothing
@@ -267,7 +269,58 @@ rather than from a break inside the op-amp; against a break at the CMFB output i
 read between 1.5 degrees optimistic (ff) and 2.7 degrees pessimistic (ss).
 
 The ideal loop used to choose the coefficients is tools/ideal_loop.py, which is a
-design aid and not the model.
+design aid. The model below, with every circuit effect off, gives exactly its
+bitstream (tests/test_model.py).
+
+## Model
+
+model/ holds a real-number SystemVerilog model of the modulator, one module a
+block, which Icarus runs on a fixed time step of a 32nd of a period.
+
+| Module | What it models |
+|---|---|
+| integrator | active-RC integrator with a single-pole op-amp (DC gain and gain-bandwidth product), the virtual ground's finite voltage and an output limit |
+| resonator | the T from integrator 2 into integrator 1 |
+| dac | the NRZ DAC of both paths, with the currents that the core bench measures |
+| loop_delay | the delay from the rising edge to the DAC edge, in steps |
+| clg | the control generator's equations (model/clg.sv, synthesisable, also the logic bench's reference) |
+| compensation | C_C of one path, charged in the window, dumped with its time constant and cleared; each direction's gain and late part from the core bench |
+| comparator | sampled at the rising edge, with an offset |
+| input_noise | the noise bench's input-referred noise as seeded Gaussian samples |
+
+The model bench (bench/model_bench.py) runs at each corner. It simulates the
+blocks through the corner's netlist (the extracted core included), writes their
+figures into the model's parameters (params_fast.json and params_slow.json in
+its run folder), and runs the model at six input levels in each mode. The
+core bench counts charge between rising edges. A change that follows a change
+of the other direction reads less than an isolated one because the earlier
+change's dump runs past the edge and its residue outlasts the clear, so the
+model takes the isolated figure as each direction's gain and the difference as
+the late part of the change before, delivered just after the edge
+(doc/failures.md). Two parameters are estimates rather than simulated: the dump
+time constant (2.9 ns) and the comparator offset (10 mV, a bound on its
+mismatch).
+
+loop_fast runs the model beside the transistor loop at its own corner, from its
+own block runs, with the same 0.25 FS input, and prints the gap between the two
+bitstream means and the share of cycles whose decision changed in each.
+
+`make sweep` runs what is too long for CI on the model (SNDR against level in
+fine steps, against the delay, and a long spectrum) and records it in
+doc/sweeps.md.
+
+## Logic
+
+The control generator is hand-placed kit cells in the drawn core, checked by the
+core's DRC and LVS. The specification asks for no synthesised logic, so there is
+no OpenROAD flow and no slack row. bench/logic.py writes the cells of
+ip/clg.spice as a Verilog netlist (dropping the MIM loads but keeping their
+delay as a per-cell delay) and simulates it in Icarus with the kit's Verilog
+models against model/clg.sv. Seeded decisions, delays from 0.1 to 0.6 of a
+period in both modes and resets in mid-sequence drive both, and the outputs are
+compared where every input has been still for 2.5 ns, with the short clear after
+each rising edge polled. The reset test starts every latch unknown and counts
+every output that is not 0 or 1 once RST_N has been asserted.
 
 ## Running it
 

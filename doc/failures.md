@@ -364,3 +364,47 @@ now as tall as the straps. The top-plate pad of each MIM sat 0.8 um from its own
 capm and bottom plate, inside the 1.2 um (KLayout) and 1.34 um (Magic) rules, and
 now sits 1.5 um away. Tracks of nets with a single pin on one side were shorter
 than the met3 area rule allows and are now at least 0.5 um long.
+
+## Model: a late charge counted as a lost one
+
+The first model took each of the core's four change-cycle figures as the gain of
+that class, so a change after a change simply delivered less. At ss in the fast
+mode path 1 reads 99.05 % for an isolated rise and 96.00 % for a rise after a
+fall, and the model gave 47.9 dB (sndr_fast, ss). Setting each path 1 class to
+its isolated figure gave 56.7 dB, and ideal op-amps moved nothing, so the
+history was the whole loss.
+
+The core's waveforms at that point (node voltages of ca1, cb1 and the switch
+gates, saved on a copy of the core deck) show where it comes from. The D chain
+with the replica driver takes about 5.9 ns at ss against about 4 ns for the CLK
+chain, so the dump starts at 0.66 to 0.68 of the period, is still on 1 ns after
+the next rising edge, and leaves 19 mV of the 288 mV window charge at that edge.
+The 1.5 ns clear at the start of the cycle takes that down to 4.9 mV only. The
+next change, of the other direction, therefore starts from a small opposite
+charge and also sees the tail of the last dump inside its own cycle. Both are
+charge of the earlier change that arrives after the edge. None of it is lost,
+but the core testbench counts charge between rising edges, so it reads as a
+shortfall of the later cycle.
+
+The model now takes the isolated figure of each direction as that direction's
+gain and the difference between a change after a change and an isolated one as
+the late part of the change before it, which it delivers in the first step after
+the edge. That reproduces all four figures and keeps the charge. With the same
+block runs the ss fast-mode figure became 57.6 dB.
+
+Before the model was changed, path 1's clear switches were made twice as wide
+(and their drivers with them) to empty C_C within the short clear. That moved
+the gap between the two classes only from 3.0 to 2.3 points at ss, raised the
+charge error at tt and ff by 0.3 points at a delay of 0.5, and gave 49.5 dB in the
+old model, because most of the gap is the dump's tail after the edge, which the
+clear does not touch. It was not kept.
+
+## Model: include file and step order
+
+The model's parameters reach the testbench as a generated include file. Icarus
+looked for it in its working folder first and compiled a stale copy there, so
+every run of one session had the same parameters. Each model is now compiled in
+its own run folder. Two step-order slips had the model's compensation current
+lag one step behind its charge and the clear at the start of a cycle eat the
+first step of the window; with both mended the model with every circuit effect
+off gives the same bitstream as tools/ideal_loop.py (tests/test_model.py).
