@@ -4,7 +4,7 @@ PYTHON ?= python3
 # KLayout's Python, which has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test check layout plots lock crossings convergence sweep clean
+.PHONY: all sim test check layout plots lock crossings convergence sweep seeds clean
 
 all: test
 
@@ -13,7 +13,7 @@ SIM_FOLDER := build/signoff/ctdsm.sim.loop_fast/spec/loop_fast/tt
 sim: layout
 	@echo "Runs the whole modulator on transistors at tt (fast mode, 0.25 FS DC, the"
 	@echo "extracted core, 297 cycles), then the blocks at that corner and the model beside"
-	@echo "it. It takes about 20 CPU-minutes on one core and prints nothing until the end."
+	@echo "it. It takes 10 to 20 CPU-minutes on one core and prints nothing until the end."
 	signoff sim $(CONFIG) loop_fast --corner tt
 	@echo "Waveforms: $(SIM_FOLDER)/loop/loop.raw (ngspice raw), with its deck and log beside it."
 	@echo "Block runs and the model: $(SIM_FOLDER)/blocks_fast, core_fast, noise and model."
@@ -46,6 +46,14 @@ SWEEP_CORNER ?= tt
 sweep: layout
 	signoff sim $(CONFIG) model --corner $(SWEEP_CORNER)
 	$(PYTHON) tools/sweep.py --run build/signoff/ctdsm.sim.model/spec/model/$(SWEEP_CORNER)
+
+# The model's peak SNDR against its noise seed at every corner, into
+# doc/seeds.md, from the model run folders of the last whole `signoff run`.
+SEEDS_FROM ?= build/signoff/ctdsm/spec/model
+SEEDS_JOBS ?= 2
+
+seeds:
+	$(PYTHON) tools/seeds.py --runs $(SEEDS_FROM) --jobs $(SEEDS_JOBS)
 
 doc/qcore_layout.png: build/gds/qcore.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=1800

@@ -24,16 +24,20 @@ compensation puts back the feedback charge that the late DAC edge loses.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 6066334, in a clean
+The figures below come from one run of `.ci/run` on commit d0136b7, in a clean
 clone with an empty HOME (`signoff run signoff/qcore.toml` and
 `signoff run signoff/ctdsm.toml`).
 The quantizer and compensation core (qcore) is simulated from its extracted
 layout in every bench that holds it. The op-amps, the DAC, ccnet and the loop
 filter are schematics with estimated wire loads. Corners are tt (1.8 V, 27 C),
 ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). The noise
-figures are estimates from .noise of the schematic at 85 C with the compensation
-counted. Every loop and core run reached its delay within 0.02 of a period, or it
-would have stopped with an error.
+figures are estimates from .noise of the schematic at 85 C, with the
+compensation's plate noise folded by the spectrum of the change sequence and
+kT/C_C counted per change cycle. The SNDR rows come from the real-number model
+with the block parameters that the model bench simulates at each corner. Every
+loop and core run reached its delay within 0.02 of a period, or it would have
+stopped with an error. The datasheet (doc/datasheet.md) gathers the same figures
+with the pins, operating conditions, curves and known limitations.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
@@ -47,15 +51,20 @@ would have stopped with an error.
 | charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 3.58 |  |  | extracted core | yes |
 | charge_error_eld60 (stretch) | 5 % | 3.13 | 103.1 | 2.99 | extracted core | no |
 | charge1_error (qcore alone, own row) | -1.5 to 6.5 % | 2.35 | 1.33 | 1.54 | extracted core | yes |
-| noise_fast (estimate) | 50 uV | 142.5 | 152.2 | 121.7 | schematic | no |
-| noise_slow (estimate) | 50 uV | 180.7 | 189.4 | 157.8 | schematic | no |
+| noise_fast (estimate) | 50 uV | 78.8 | 87.8 | 70.0 | schematic | no |
+| noise_slow (estimate) | 50 uV | 100.9 | 109.6 | 92.1 | schematic | no |
 | pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | schematic | yes |
 | ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | schematic | yes |
 | pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | schematic | yes |
 | pm_int2 (worse mode) | 55 deg | 63.6 | 68.8 | 60.4 | schematic | yes |
 | pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | schematic | yes |
-| sndr_fast, sndr_slow, model_gap | | | | | | model not built |
-| logic_bench, logic_reset | | | | | | logic bench not built |
+| sndr_fast, peak over level | 56 dB | 59.14 | 57.25 | 57.57 | model | yes |
+| sndr_slow, peak over level | 56 dB | 58.37 | 57.58 | 59.01 | model | yes |
+| sndr_fast_stretch | 59 dB | 59.14 | 57.25 | 57.57 | model | tt only |
+| sndr_slow_stretch | 59 dB | 58.37 | 57.58 | 59.01 | model | ff only |
+| model_gap (loop_fast.mean_gap) | 0.02 FS | 0.0020 | 0.0034 | 0.0018 | model against extracted core | yes |
+| logic_bench, failed checks | 0 | 0 | | | Icarus, kit-cell netlist | yes |
+| logic_reset, unknown outputs | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 
 bit_mean_tt, the same figure held at tt alone, reads 0.250. The drawn core passes
 KLayout's and Magic's DRC and matches ip/qcore.spice in LVS. It is 574.5 x
@@ -331,16 +340,23 @@ The project needs these tools on the machine:
 | `signoff` | the sign-off command, which runs every bench at every corner and holds each figure to the specification's limits |
 | ngspice 45 | every simulation |
 | sky130A under `$PDK_ROOT` | device models and the sky130_fd_sc_hd cells |
-| Python 3 with numpy, scipy and pytest | the charge and SNDR measurements and their tests (`pip install -r requirements.txt`) |
+| Python 3 with numpy, scipy, pytest and matplotlib | the charge, noise and SNDR measurements, their tests and the plots (`pip install -r requirements.txt`) |
 | KLayout's Python module (`$PYTHON_EXE`, or `pip install klayout`) | the core's layout script |
+| Icarus Verilog (iverilog, vvp) | the real-number model and the logic bench |
+| yosys | the synthesis check of model/clg.sv in the tests |
 
 Two commands cover normal use:
 
-- `make sim` draws the core and runs loop_fast at the typical corner on it.
+- `make sim` draws the core and runs loop_fast at the typical corner on it (the
+  transistor loop, then the blocks and the model beside it, 10 to 20
+  CPU-minutes with the speed of the machine), and says where the waveforms are.
 - `make check` runs the Python tests, draws the core (`make layout`), then runs
   `signoff run signoff/qcore.toml` and `signoff run signoff/ctdsm.toml`.
 
-`make plots` renders the layout picture above from the drawn core.
+`make plots` renders the layout picture above and the datasheet's curves
+(doc/plots.py) from the run folders of the last `signoff run`. `make sweep` runs
+the model sweeps of doc/sweeps.md, and `make seeds` reruns the model bench's
+levels with noise seeds 1 to 8 at every corner (doc/seeds.md), both outside CI.
 
 Two more run outside CI and are recorded in doc/crossings.md:
 
@@ -357,16 +373,18 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL or when either configuration gives no verdict.
 
-`.ci/run` took 15.6 minutes of wall time and 111.7 CPU-minutes on an otherwise
-idle 8-core machine on commit 6066334, within the 140 CPU-minutes allowed for the
-drawn core, and 22.9 minutes and 167.5 CPU-minutes on commit 475433c, over that
-budget. The two commits draw the same geometry and gave the same figures. In the
-second run every simulation took longer by a similar share (loop runs 16.9 to
-20.6 minutes against 11.0 to 13.4, from the run folders' times), and nothing else
-ran on the machine, so the margin to 140 is smaller than this machine's scatter.
-The qcore configuration (extraction, DRC, LVS, three runs of its bench and two
-planted faults) takes about 7 CPU-minutes, and the 37 core runs took 57.0 minutes
-in all in the first run (1.0 to 2.2 each).
+`.ci/run` took 20.7 minutes of wall time (1244 s) and 113.4 CPU-minutes on an
+otherwise idle 8-core machine on commit d0136b7, within the 180 CPU-minutes of
+this stage. The qcore configuration (extraction, DRC, LVS, three runs of its bench
+and two planted faults) takes about 7 of them. From the run folders' file times,
+the transistor loops took 8.5 to 10.3 minutes each (loop_fast at three corners,
+loop_slow at tt), the 37 core runs 0.7 to 1.8 minutes each, the model bench 3.7
+to 4.4 minutes a corner, and the planted faults of ctdsm 286 s of wall time.
+The speed of this machine scatters from day to day: earlier runs of the same
+loop decks took 11.0 to 13.4 minutes (commit 6066334, 111.7 CPU-minutes in all)
+and 16.9 to 20.6 minutes (commit 475433c, 167.5 CPU-minutes). Scaled by the loop
+runs, this commit would take about 140 CPU-minutes on the first of those days
+and about 210 on the second, which is over 180.
 
 ## Known behaviour
 
@@ -381,15 +399,14 @@ core points include it, and path 1 reads within 2.3 % there.
 ## Open items
 
 signoff/pending is the list. In short: charge_error misses at four of its
-eighteen points on the extracted core after four recorded attempts, the noise
-estimate misses 50 uV by a factor of about three at every corner once the
-compensation core is counted (out of reach with this way of charging C_C after
-three recorded attempts), and the model, the logic bench and the planted faults of
-the model and the logic are not built yet.
+eighteen points on the extracted core after four recorded attempts; the noise
+estimate, corrected after the design review (the compensation's plate noise folded
+by the spectrum of the change sequence, kT/C_C per change cycle), misses 50 uV by
+a factor of about 1.5 in the fast mode and 2 in the slow mode. CI fits its 180
+CPU-minutes on the run above, with less margin on a slower day of this machine
+(see Running it).
 
-A lower noise needs the compensation's own noise, mostly R_B's white noise
-mirrored into both charge sources, out of the band. Its sign follows the direction
-of each change, so noise below a filter corner on the bias lines would move out of
-band. The present estimate weights the whole noise density by the share of time
-that reaches the virtual grounds and cannot show that, so a finer estimate and a
-filtered bias come together.
+The noise has three terms of similar size: the loop filter's impedance, the white
+noise of the compensation's charge sources, and kT/C_C. The next piece of work
+rescales the loop filter to a third of its impedance, with degenerated charge
+sources (degeneration switched by RATE for the slow mode).
