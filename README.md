@@ -66,6 +66,11 @@ with the pins, operating conditions, curves and known limitations.
 | logic_bench, failed checks | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 | logic_reset, unknown outputs | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 
+Each SNDR figure is the model's peak over six levels with noise seed 1. Rerun with
+seeds 1 to 8 on the same block parameters (doc/seeds.md), the peak stays above
+56 dB everywhere; its lowest readings are 56.19 dB at ff in the fast mode and
+56.44 dB at ss in the slow mode, so the margin there is under 0.5 dB.
+
 bit_mean_tt, the same figure held at tt alone, reads 0.250. The drawn core passes
 KLayout's and Magic's DRC and matches ip/qcore.spice in LVS. It is 574.5 x
 55.8 um (32,070 um2) with 2.83 pF of extracted wiring capacitance. Both planted

@@ -197,11 +197,15 @@ to 0.6 of a period.
 - **Model estimates.** Two model parameters are estimates, not simulations: the
   dump's time constant (2.9 ns) and the comparator's offset (10 mV, a bound on its
   mismatch). The integrators' clip is taken as VDD - 0.5 V.
-- **SNDR scatter.** One record of 2^14 cycles with one noise seed differs by up
-  to 3.8 dB between levels 0.5 dB apart (doc/sweeps.md, tt). The margins of the
-  56 dB rows at ss (1.3 dB fast, 1.6 dB slow) are smaller than that scatter, so
-  another seed or level grid could read under 56 dB there, and the stretch rows
-  (59 dB) depend on the grid and seed as well.
+- **SNDR margin.** Each SNDR figure is the peak over six levels of one record of
+  2^14 decisions with noise seed 1. With seeds 1 to 8 on the same block
+  parameters (doc/seeds.md, `make seeds` on the model folders of the CI run named
+  above, at commit 878d219) the peak stays above 56 dB at every corner and mode,
+  and its lowest readings are 56.19 dB (ff, fast mode, seed 3) and 56.44 dB (ss,
+  slow mode, seed 6): the 56 dB rows hold with under 0.5 dB to spare at ff and ss.
+  The stretch rows (59 dB) are met by 6 of 8 seeds at tt in the fast mode, 3 of 8
+  at tt and ff in the slow mode, and by none at ss or at ff in the fast mode. A single level of one record can differ by up to 3.8 dB from its
+  neighbour 0.5 dB away (doc/sweeps.md, tt).
 - **Slow-mode DAC edge.** In the slow mode the DAC current edge comes about 1.3 ns
   before its gate driver crosses mid-supply, through the drain junction of the
   bank's rate switch. The slow-mode core figures include it.
