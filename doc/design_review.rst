@@ -291,7 +291,10 @@ an ideal loop.
        nominal) before any circuit effect.
      - moderate
      - The model bench runs at every corner with every circuit effect in, from
-       the block runs at that corner. The capacitor trim held in reserve is
-       not needed while the model meets 56 dB at ss.
-     - model sndr_fast and sndr_slow at ss
+       the block runs at that corner. It meets 56 dB at every corner (57.25 dB
+       fast and 57.58 dB slow at ss), so the capacitor trim held in reserve is
+       not built. Rerun with noise seeds 1 to 8, the peak stays above 56 dB,
+       with 0.19 dB to spare at ff in the fast mode and 0.44 dB at ss in the
+       slow mode.
+     - model sndr_fast and sndr_slow at every corner; make seeds (doc/seeds.md)
 
