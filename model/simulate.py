@@ -24,6 +24,9 @@ OSR = 32
 TONE = 37
 LEVELS_DB = (-6, -5, -4, -3, -2, -1)
 
+# The input noise's seed in every record of the model bench
+NOISE_SEED = 1
+
 # Estimates, not simulated: the dump's time constant with R_C, the switch and
 # the virtual ground, and the comparator's offset (a bound on its mismatch).
 TAU = 2.9e-9
@@ -114,7 +117,7 @@ def header(params, steps=STEPS, measured=True):
              f"localparam integer HIGH_STEPS = {round(HIGH * steps)};",
              f"localparam integer DELAY_STEPS = {delay_steps};",
              f"localparam bit COMPENSATE = 1'b{int(bool(params['COMPENSATE']))};",
-             f"localparam integer NOISE_SEED = {int(params.get('NOISE_SEED', 1))};"]
+             f"localparam integer NOISE_SEED = {int(params.get('NOISE_SEED', NOISE_SEED))};"]
     for name in ("R_IN", "R_12", "R_G", "C1", "C2", "I_DAC1", "I_DAC2", "A0_1", "GBW_1", "A0_2",
                  "GBW_2", "VMAX", "TAU", "OFFSET", "NOISE_DENSITY"):
         lines.append(f"localparam real {name} = {float(params[name])!r};")

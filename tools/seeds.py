@@ -12,7 +12,6 @@ import shlex
 import statistics
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -20,13 +19,14 @@ sys.path.insert(0, HERE)
 import sweep  # noqa: E402  (also puts model/ and python/ on the path)
 import simulate  # noqa: E402
 
-# the model bench's own seed, whose peak must come back as the bench printed it
-BENCH_SEED = sweep.SEED
+# the model bench's own seed (seeds run from 1, so it is always among them), whose
+# peak must come back as the bench printed it
+BENCH_SEED = simulate.NOISE_SEED
 SAME_DB = 0.01
 
 
 def peak_of_seed(params, folder, mode, seed):
-    """Peak SNDR over the bench's levels for one seed: (level, sndr) or an error text."""
+    """Peak SNDR over the bench's levels for one seed: {"level", "sndr"} or {"error"}."""
     params = dict(params, NOISE_SEED=seed)
     try:
         model = simulate.compile_model(folder, params)
@@ -54,13 +54,8 @@ def run_all(runs, corners, seeds, work, jobs):
 
 def sndr_bounds():
     """The lower limits of each mode's SNDR row and its stretch row."""
-    try:
-        with open(sweep.LIMITS, "rb") as handle:
-            specs = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
-        return {mode: (specs[f"sndr_{mode}"]["min"], specs[f"sndr_{mode}_stretch"]["min"])
-                for mode in simulate.MODES}
-    except (OSError, KeyError, tomllib.TOMLDecodeError):
-        raise sweep.SweepError(f"no SNDR rows with their stretch rows in {sweep.LIMITS}") from None
+    return {mode: (sweep.spec_limit(f"sndr_{mode}", "min"), sweep.spec_limit(f"sndr_{mode}_stretch", "min"))
+            for mode in simulate.MODES}
 
 
 def write_report(path, args, corners, seeds, inputs, results, minutes, bounds):
@@ -121,9 +116,8 @@ def write_report(path, args, corners, seeds, inputs, results, minutes, bounds):
             lines.append(f"| {corner} | {mode} | " + " | ".join(cells) + " |")
     lines += ["", "## Checks", ""]
     lines.append(f"- Seed {BENCH_SEED} against the bench's sndr.csv: "
-                 + ("the same peak within 0.01 dB at every corner and mode." if not differ and BENCH_SEED in seeds
-                    else "not run (seed not in the list)." if BENCH_SEED not in seeds
-                    else "differs: " + "; ".join(differ) + "."))
+                 + ("differs: " + "; ".join(differ) + "." if differ
+                    else f"the same peak within {SAME_DB} dB at every corner and mode."))
     lines.append("- Failed runs: " + ("none." if not failed else "; ".join(failed) + "."))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -37,7 +37,7 @@ LONG_CYCLES = 1 << 16
 # It is odd, so the long record does not repeat within itself.
 LONG_TONE = 149
 
-SEED = 1
+SEED = simulate.NOISE_SEED
 CLIPPED = 0.999
 
 # Above its peak level, a mode counts as overloaded where the SNDR has fallen this far (dB) below the peak.
@@ -50,14 +50,19 @@ class SweepError(Exception):
 
 
 # inputs
-def swing_limits():
-    """The transistor-level swing rows, for comparison with the model's peaks."""
+def spec_limit(row, bound):
+    """One bound ("min" or "max") of a row of the specification's limits."""
     try:
         with open(LIMITS, "rb") as handle:
             specs = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
-        return {"x1": specs["int1_swing"]["max"], "x2": specs["int2_swing"]["max"]}
+        return specs[row][bound]
     except (OSError, KeyError, tomllib.TOMLDecodeError):
-        raise SweepError(f"no int1_swing and int2_swing limits in {LIMITS}") from None
+        raise SweepError(f"no {bound} of the row {row} in {LIMITS}") from None
+
+
+def swing_limits():
+    """The transistor-level swing rows, for comparison with the model's peaks."""
+    return {"x1": spec_limit("int1_swing", "max"), "x2": spec_limit("int2_swing", "max")}
 
 
 def load_run(folder):

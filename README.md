@@ -389,7 +389,10 @@ The speed of this machine scatters from day to day: earlier runs of the same
 loop decks took 11.0 to 13.4 minutes (commit 6066334, 111.7 CPU-minutes in all)
 and 16.9 to 20.6 minutes (commit 475433c, 167.5 CPU-minutes). Scaled by the loop
 runs, this commit would take about 140 CPU-minutes on the first of those days
-and about 210 on the second, which is over 180.
+and about 210 on the second, which is over 180. A second clean run on commit
+1f34e32, which changed only documents and an outside-CI script, gave the same
+figures in 22.6 minutes (1355 s) and 124.2 CPU-minutes. On a CI machine with two
+cores, 124.2 CPU-minutes are at least 62 minutes of wall time, within its 120.
 
 ## Known behaviour
 
