@@ -200,7 +200,7 @@ to 0.6 of a period.
 - **SNDR margin.** Each SNDR figure is the peak over six levels of one record of
   2^14 decisions with noise seed 1. With seeds 1 to 8 on the same block
   parameters (doc/seeds.md, `make seeds` on the model folders of the CI run named
-  above, at commit 878d219) the peak stays above 56 dB at every corner and mode,
+  above, at commit 21ec0e6) the peak stays above 56 dB at every corner and mode,
   and its lowest readings are 56.19 dB (ff, fast mode, seed 3) and 56.44 dB (ss,
   slow mode, seed 6): the 56 dB rows hold with under 0.5 dB to spare at ff and ss.
   The stretch rows (59 dB) are met by 6 of 8 seeds at tt in the fast mode, 3 of 8
