@@ -7,8 +7,8 @@ These sweeps run the real-number model (model/*.sv in Icarus) with the block par
 | Corner | tt |
 | Block parameters | build/signoff/ctdsm.sim.model/spec/model/tt/params_fast.json and params_slow.json, written by the model testbench |
 | Command | `make sweep`, which ran `python3 tools/sweep.py --run build/signoff/ctdsm.sim.model/spec/model/tt` |
-| Commit | a94d249 for the model and benches; tools/sweep.py as committed with this file |
-| Simulator runs | 94, 2 at a time, 7.8 min |
+| Commit | 8544022 |
+| Simulator runs | 94, 2 at a time, 6.0 min |
 
 ## SNDR against input level
 
