@@ -393,6 +393,12 @@ and about 210 on the second, which is over 180. A second clean run on commit
 1f34e32, which changed only documents and an outside-CI script, gave the same
 figures in 22.6 minutes (1355 s) and 124.2 CPU-minutes. On a CI machine with two
 cores, 124.2 CPU-minutes are at least 62 minutes of wall time, within its 120.
+A third clean run on commit 0e61a6d, which changed only documents and
+outside-CI scripts since 1f34e32, in a clone under /tmp with an empty HOME, gave
+SIGNOFF PASS for qcore and SIGNOFF OPEN for ctdsm (18 of 21 rows) with every
+ctdsm figure of the report equal to the 1f34e32 run's, in 19.5 minutes (1171 s)
+and 106.2 CPU-minutes. Its lock check was not applicable, because that clone had
+no ../shared/lock beside it; the runs above were in clones under /work.
 
 ## Known behaviour
 
