@@ -399,6 +399,9 @@ SIGNOFF PASS for qcore and SIGNOFF OPEN for ctdsm (18 of 21 rows) with every
 ctdsm figure of the report equal to the 1f34e32 run's, in 19.5 minutes (1171 s)
 and 106.2 CPU-minutes. Its lock check was not applicable, because that clone had
 no ../shared/lock beside it; the runs above were in clones under /work.
+A fourth clean run, on f3210fb (this paragraph only since 0e61a6d), in the same
+way gave the same verdicts and figures in 20.4 minutes (1224 s) and 113.0
+CPU-minutes, at least 57 minutes of wall time on two cores.
 
 ## Known behaviour
 
