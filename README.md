@@ -48,7 +48,7 @@ with the pins, operating conditions, curves and known limitations.
 | power_fast | 6 mW | 3.32 |  |  | extracted core | yes |
 | power_slow | 1.6 mW | 0.85 |  |  | extracted core | yes |
 | charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 5.47 | 5.66 | 8.03 | extracted core | no, 4 of 18 points |
-| charge_error_mismatch, 8 samples, eld 0.1 and 0.5 | 5 % | 3.58 |  |  | extracted core | yes |
+| charge_error_mismatch, fast mode, 8 samples, eld 0.1 and 0.5 | 5 % | 3.58 |  |  | extracted core | yes |
 | charge_error_eld60 (stretch) | 5 % | 3.13 | 103.1 | 2.99 | extracted core | no |
 | charge1_error (qcore alone, own row) | -1.5 to 6.5 % | 2.35 | 1.33 | 1.54 | extracted core | yes |
 | noise_fast (estimate) | 50 uV | 78.8 | 87.8 | 70.0 | schematic | no |
@@ -139,8 +139,8 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 | VREFP, VREFN | input | 1.4 V, 0.4 V | DAC references |
 | VCM | input | 0.9 V | common-mode reference |
 | IB1, IB2 | input | 20 uA fast, 5 uA slow, into the pin | op-amp bias |
-| IB3 | input | (VREFP - VCM)/R_B into the pin, R_B = 25 k fast, 100 k slow | compensation current reference |
-| CLK | input | 32 or 8 MHz, 65 % high | sampling clock |
+| IB3 | input | (VREFP - VCM)/R_B into the pin, R_B = 25 k fast, 100 k slow | compensation current reference. R_B is a res_high_po of w = 1 um on the same die, like the DAC's units, so that IB3 follows the DAC current. A fixed current fails the charge rows at the resistor corners. |
+| CLK | input | 32 or 8 MHz, 65 % high | sampling clock. Run CLK while the supplies come up. With CLK stopped both integrators rail, and the loop then needs more than 32 cycles to recover. |
 | RATE | input | 1 fast, 0 slow | selects the resistor banks |
 | RST_N | input | low active | clears the control generator |
 | Q | output | logic | decision, to the delay line |

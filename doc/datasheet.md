@@ -47,8 +47,8 @@ resistors and the loop filter are schematics.
 | VREFP, VREFN | input | 1.4 V, 0.4 V | DAC references, which set full scale |
 | VCM | input | 0.9 V | common-mode reference |
 | IB1, IB2 | input | 20 uA fast, 5 uA slow, into the pin | op-amp bias |
-| IB3 | input | (VREFP - VCM)/R_B into the pin, R_B = 25 k fast, 100 k slow | compensation current reference |
-| CLK | input | 32 or 8 MHz, 65 % high | sampling clock |
+| IB3 | input | (VREFP - VCM)/R_B into the pin, R_B = 25 k fast, 100 k slow | compensation current reference. R_B is a res_high_po of w = 1 um on the same die, like the DAC's units, so that IB3 follows the DAC current. A fixed current fails the charge rows at the resistor corners. |
+| CLK | input | 32 or 8 MHz, 65 % high | sampling clock. Run CLK while the supplies come up. With CLK stopped both integrators rail, and the loop then needs more than 32 cycles to recover. |
 | RATE | input | 1 fast, 0 slow | selects the resistor banks |
 | RST_N | input | low active | clears the control generator |
 | Q | output | logic | decision, to the loop delay |
@@ -67,7 +67,7 @@ of a period. The benches use a chain of kit inverters loaded by capacitors.
 | Channel | 1 kHz to 500 kHz | 1 kHz to 125 kHz |
 | Oversampling ratio | 32 | 32 |
 | IB1, IB2 | 20 uA | 5 uA |
-| IB3 | 20 uA (0.5 V over 25 k) | 5 uA (0.5 V over 100 k) |
+| IB3 | 20 uA (0.5 V over R_B = 25 k, see IB3 under Pins) | 5 uA (0.5 V over R_B = 100 k) |
 | Loop delay, CLK rise to DAC edge | 0.1 to 0.5 of a period | 0.1 to 0.5 of a period |
 | Supply | 1.62 to 1.98 V | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C | -40 to 85 C |
@@ -87,7 +87,7 @@ process corner.
 | power_fast | at most 6 mW | 3.32 mW | tt only | transistors | yes |
 | power_slow | at most 1.6 mW | 0.85 mW | tt only | transistors | yes |
 | charge_error, delays 0.1, 0.3, 0.5, both modes | at most 5 % | 8.03 % | ff, delay 0.5, slow | extracted core | **no**, 4 of 18 points |
-| charge_error_mismatch, 8 samples, delays 0.1 and 0.5 | at most 5 % | 3.58 % | tt, delay 0.1 | extracted core | yes |
+| charge_error_mismatch, fast mode, 8 samples, delays 0.1 and 0.5 | at most 5 % | 3.58 % | tt, delay 0.1 | extracted core | yes |
 | charge_error_eld60, delay 0.6 (stretch) | at most 5 % | 103.1 % | ss | extracted core | no (stretch) |
 | charge1_error, path 1 alone | -1.5 to 6.5 % | 1.33 % | ss | extracted core | yes |
 | sndr_fast, peak over level | at least 56 dB | 57.25 dB | ss | model | yes |
@@ -185,6 +185,7 @@ to 0.6 of a period.
   slow mode, delay 0.5 (5.47 %); ff, slow mode, delays 0.3 and 0.5 (5.92 and
   8.03 %). Path 2 runs high in the slow mode at ff and tt, more
   with the delay; path 1 runs about 5 % high at ss, delay 0.1.
+  With mismatch, the slow mode also fails at delay 0.5.
 - **Loop delay above half a period.** At 0.6 of a period (a stretch row) the
   compensation holds at tt and ff but breaks down at ss, where the delay chains
   push the window past the falling clock edge. Keep the delay at 0.5 of a period
