@@ -4,7 +4,7 @@ PYTHON ?= python3
 # KLayout's Python, which has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test check layout plots lock crossings convergence sweep seeds clean
+.PHONY: all sim test check layout plots lock crossings convergence sweep seeds sndr clean
 
 all: test
 
@@ -93,6 +93,22 @@ convergence:
 	cd $(CONVERGENCE) && ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/normal.dat $(CORE_CYCLES) | grep err_pct
 	$(PYTHON) bench/core_post.py --data $(CONVERGENCE)/core.dat $(CORE_CYCLES) | grep err_pct
+
+# The whole modulator on transistors with a -3 dBFS sine at SNDR_CORNER, both
+# modes side by side, beside the model on the same records, into
+# doc/sndr_record.md. Hours of CPU, outside CI. A failed run is recorded too.
+SNDR_CORNER ?= tt
+SNDR_FOLDER := build/signoff/sndr.sim
+SNDR_FAST := signoff sim bench/sndr.toml sndr_fast --corner $(SNDR_CORNER)
+SNDR_SLOW := signoff sim bench/sndr.toml sndr_slow --corner $(SNDR_CORNER)
+
+sndr: layout
+	mkdir -p build/sndr
+	git describe --always --dirty --exclude '*' > build/sndr/commit
+	$(SNDR_FAST) > build/sndr/fast.log 2>&1 & $(SNDR_SLOW) > build/sndr/slow.log 2>&1 & wait
+	$(PYTHON) tools/sndr_doc.py --commit "$$(cat build/sndr/commit)" \
+	  --run fast $(SNDR_FOLDER)_fast/spec/sndr_fast/$(SNDR_CORNER) build/sndr/fast.log "$(SNDR_FAST)" \
+	  --run slow $(SNDR_FOLDER)_slow/spec/sndr_slow/$(SNDR_CORNER) build/sndr/slow.log "$(SNDR_SLOW)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -142,10 +142,11 @@ def compile_model(folder, params, steps=STEPS, measured=True):
     return target
 
 
-def run(model, folder, name, amplitude=0.0, level=0.0, cycles=1 << 14, settle=256, hold=False, reset=4):
+def run(model, folder, name, amplitude=0.0, level=0.0, cycles=1 << 14, settle=256, hold=False, reset=4,
+        tone=TONE):
     """One record: the bitstream as +-1 and the figures the testbench prints."""
     bits = os.path.join(folder, f"{name}.bits")
-    command = ["vvp", "-n", model, f"+amplitude={amplitude!r}", f"+level={level!r}", f"+tone={TONE}",
+    command = ["vvp", "-n", model, f"+amplitude={amplitude!r}", f"+level={level!r}", f"+tone={tone}",
                f"+cycles={cycles}", f"+settle={settle}", f"+hold={int(hold)}", f"+reset={reset}",
                f"+bits={bits}"]
     result = subprocess.run(command, capture_output=True, text=True)
