@@ -66,7 +66,7 @@ def in_band_dbfs(sequence, tone, band):
     lobe = np.zeros(len(power), dtype=bool)
     lobe[tone - LOBE:tone + LOBE + 1] = True
     rest = power[LOBE:band + 1][~lobe[LOBE:band + 1]].sum()
-    third = power[3 * tone - LOBE:3 * tone + LOBE + 1].sum() if 3 * tone + LOBE <= band else np.nan
+    third = power[3 * tone - LOBE:min(3 * tone + LOBE, band) + 1].sum() if 3 * tone <= band else np.nan
     return 10 * np.log10(max(rest, 1e-30)), 10 * np.log10(max(third, 1e-30))
 
 

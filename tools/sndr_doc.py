@@ -44,6 +44,17 @@ def section(mode, folder, log_path, command):
                  f"{item['int1_peak_v']:.3f}, {item['int2_peak_v']:.3f} V",
                  f"{np.mean(model):.2f} +- {np.std(model, ddof=1):.2f} dB"]
         lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "The first integrator's in-band input split into terms, each in the output's units (dBFS, "
+              "noise and distortion outside the tone's lobe, and the part at the tone's third harmonic):", "",
+              "| Tone bin | Output | Input branch | Path 1 charge beyond gain and direction | "
+              "Path 1 direction difference | Virtual ground 1, mV |",
+              "|---|---|---|---|---|---|"]
+    for tone, item in sorted(results["records"].items(), key=lambda pair: int(pair[0])):
+        terms = item["terms"]
+        cells = [tone] + [f"{terms[name + '_dbfs']:.1f} (H3 {terms[name + '_h3_dbfs']:.1f})"
+                          for name in ("output", "input", "path1_residue", "path1_direction")]
+        cells.append(f"{terms['vg1_mv_dbfs']:.1f} (H3 {terms['vg1_h3_mv_dbfs']:.1f}) dB re 1 mV")
+        lines.append("| " + " | ".join(cells) + " |")
     pooled = results["transistor_pooled_db"]
     model = results["model_pooled_db"]
     verdict = "meets" if pooled >= LIMIT_DB else "misses"

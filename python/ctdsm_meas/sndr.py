@@ -61,13 +61,14 @@ def pooled_sndr_db(parts):
 
 
 def harmonics_dbfs(bits, tone_bin, osr, orders=(2, 3, 4, 5)):
-    """Level of each harmonic that falls in band, in dBFS, summed over its lobe."""
+    """Level of each harmonic that falls in band, in dBFS, summed over the part
+    of its lobe that lies in band."""
     power, band, full_scale = _power(bits, tone_bin, osr)
     levels = {}
     for order in orders:
         centre = order * tone_bin
-        if centre + LOBE > band:
+        if centre > band:
             continue
-        lobe = power[centre - LOBE:centre + LOBE + 1].sum()
+        lobe = power[centre - LOBE:min(centre + LOBE, band) + 1].sum()
         levels[order] = 10 * np.log10(max(lobe / full_scale, 1e-30))
     return levels
