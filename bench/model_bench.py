@@ -38,6 +38,10 @@ def print_parameters(mode, params):
     print(f"{mode}_c1_pf = {params['C1'] * 1e12:.4f}")
     print(f"{mode}_opamp1_gbw_mhz = {params['GBW_1'] / 1e6:.2f}")
     print(f"{mode}_opamp2_gbw_mhz = {params['GBW_2'] / 1e6:.2f}")
+    print(f"{mode}_opamp1_slew_v_us = {params['SLEW_1'] / 1e6:.2f}")
+    print(f"{mode}_opamp2_slew_v_us = {params['SLEW_2'] / 1e6:.2f}")
+    print(f"{mode}_cc1_pf = {params['CC1'] * 1e12:.4f}")
+    print(f"{mode}_cc2_pf = {params['CC2'] * 1e12:.4f}")
     print(f"{mode}_i_dac1_ua = {params['I_DAC1'] * 5e5:.4f}")
     for name in simulate.GAINS + simulate.LATES:
         print(f"{mode}_{name.lower()} = {params[name]:.4f}")

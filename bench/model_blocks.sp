@@ -14,7 +14,9 @@ Iib2 vdd ib2 {ib}
 * DC feedback through the inductors sets the operating point, and the input
 * capacitors carry the AC drive above a few hertz. Each output carries 2 pF,
 * about its feedback capacitor's bottom plate and the wiring.
-Vac ac0 0 0 ac 1
+Vac ac0 st0 0 ac 1
+* a step that steers each input pair fully, for the slew rate
+Vstep st0 0 pwl(0 0 20n 0 20.1n 0.4)
 Eap ap vcm ac0 0 0.5
 Ean an vcm ac0 0 -0.5
 XA1 g1p g1n o1p o1n vcm ib1 vdd 0 opamp1
@@ -60,6 +62,13 @@ Vg1n vg1n vcm 0
 Vg2p vg2p vcm 0
 Vg2n vg2n vcm 0
 
+* C_C of each path, one plate driven and the other held
+XCN cca1 ccb1 vcm vcm cca2 ccb2 vcm vcm vcm vcm vcm vcm 0 ccnet
+Vcca1 cca1 vcm 0 ac 0
+Vccb1 ccb1 vcm 0
+Vcca2 cca2 vcm 0 ac 0
+Vccb2 ccb2 vcm 0
+
 .control
 set num_threads=1
 ac dec 20 10 2e9
@@ -98,10 +107,32 @@ alter vd12 dc=0
 
 alter vdc1 acmag=1
 alter vdc2 acmag=1
+alter vcca1 acmag=1
+alter vcca2 acmag=1
 ac lin 1 1e6 1e6
 let c1 = mag(i(vg1p))/(2*pi*1e6*0.5)*1e12
 let c2 = mag(i(vg2p))/(2*pi*1e6*0.5)*1e12
+let cc1 = mag(i(vccb1))/(2*pi*1e6)*1e12
+let cc2 = mag(i(vccb2))/(2*pi*1e6)*1e12
 echo "c1_pf = $&c1"
 echo "c2_pf = $&c2"
+echo "cc1_pf = $&cc1"
+echo "cc2_pf = $&cc2"
+
+* Differential slew rate of each open-loop op-amp, from its output's rise
+* between 0.2 and 0.8 V after the step. The first few hundred ps carry the
+* step through the Miller capacitor and are left out.
+alter vac acmag=0
+tran 0.1n 200n
+let o1 = v(o1p) - v(o1n)
+let o2 = v(o2p) - v(o2n)
+meas tran t1a when o1=0.2 rise=1
+meas tran t1b when o1=0.8 rise=1
+meas tran t2a when o2=0.2 rise=1
+meas tran t2b when o2=0.8 rise=1
+let sr1 = 0.6/(t1b - t1a)/1e6
+let sr2 = 0.6/(t2b - t2a)/1e6
+echo "opamp1_slew_v_us = $&sr1"
+echo "opamp2_slew_v_us = $&sr2"
 .endc
 .end

@@ -2,7 +2,10 @@
 //
 // The charge source fills C_C while CHP or CHN is high, the dump empties it
 // into the virtual ground with time constant TAU while DMP is high, and CLR
-// empties it without a trace. A change cycle delivers GAIN times its window's
+// empties it without a trace. The dump ends where the plates stand at the
+// virtual ground's differential voltage, so C_C vg of the window's charge is
+// never delivered; vg carries the input current, so that share follows the
+// signal. A change cycle delivers GAIN times its window's
 // charge before the next rising edge and LATE times it in the first step after
 // that edge, each by the direction of the change. The core testbench sees the
 // late part as the difference between a change after a change and an isolated
@@ -14,7 +17,8 @@ module compensation #(
   parameter real GAIN_RISE = 1.0,
   parameter real GAIN_FALL = 1.0,
   parameter real LATE_RISE = 0.0,
-  parameter real LATE_FALL = 0.0
+  parameter real LATE_FALL = 0.0,
+  parameter real CC = 0.0            // C_C, F; the dump ends at the virtual ground's voltage
 ) (
   input  logic tick,
   input  logic clk,
@@ -23,11 +27,12 @@ module compensation #(
   input  logic chn,
   input  logic dmp,
   input  logic clr,
+  input  real  vg,
   output real  current
 );
   localparam real KEEP = $exp(-DT / TAU);
 
-  real q = 0.0, next, window = 0.0, late = 0.0;
+  real q = 0.0, next, window = 0.0, late = 0.0, rest;
   logic changed = 1'b0;
 
   // the late part of the cycle that ends, for the first step of the next
@@ -39,7 +44,8 @@ module compensation #(
 
   // The dump delivers what C_C loses over the step, from the charge at its
   // start, so the integrators see it in the same step.
-  assign current = late + ((dmp && !chp && !chn) ? -(d ? GAIN_RISE : GAIN_FALL) * q * (1.0 - KEEP) / DT : 0.0);
+  assign rest = -2.0 * CC * vg;
+  assign current = late + ((dmp && !chp && !chn) ? -(d ? GAIN_RISE : GAIN_FALL) * (q - rest) * (1.0 - KEEP) / DT : 0.0);
 
   // The clear at the start of a cycle comes before the window in the circuit,
   // so a step with both clears and then charges.
@@ -48,7 +54,7 @@ module compensation #(
     if (clr) next = 0.0;
     if (chp) next = next + CHARGE * DT;
     else if (chn) next = next - CHARGE * DT;
-    else if (dmp) next = next * KEEP;
+    else if (dmp) next = rest + (next - rest) * KEEP;
     if (chp || chn) window <= next;
     q <= next;
     late <= 0.0;

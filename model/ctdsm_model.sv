@@ -20,6 +20,10 @@ module ctdsm_model #(
   parameter real A0_2 = 1000.0,
   parameter real GBW_2 = 100e6,
   parameter real VMAX = 1.2,
+  parameter real SLEW_1 = 1e15,
+  parameter real SLEW_2 = 1e15,
+  parameter real CC1 = 0.0,
+  parameter real CC2 = 0.0,
   parameter real TAU = 2.9e-9,
   parameter real GAIN1_RISE = 1.0,
   parameter real GAIN1_FALL = 1.0,
@@ -53,10 +57,12 @@ module ctdsm_model #(
 
   input_noise #(.DT(DT), .DENSITY(NOISE_DENSITY), .SEED(NOISE_SEED)) u_noise (.tick, .v(noise));
 
-  integrator #(.DT(DT), .C(C1), .G(1.0 / R_IN + G_DAC1 + 1.0 / R_G), .A0(A0_1), .GBW(GBW_1), .VMAX(VMAX))
+  integrator #(.DT(DT), .C(C1), .G(1.0 / R_IN + G_DAC1 + 1.0 / R_G), .A0(A0_1), .GBW(GBW_1), .VMAX(VMAX),
+               .SLEW(SLEW_1))
     u_int1 (.tick, .current((u + noise) / R_IN + i_dac1 + i_comp1 + i_res), .out(x1), .vg(vg1));
 
-  integrator #(.DT(DT), .C(C2), .G(1.0 / R_12 + G_DAC2), .A0(A0_2), .GBW(GBW_2), .VMAX(VMAX))
+  integrator #(.DT(DT), .C(C2), .G(1.0 / R_12 + G_DAC2), .A0(A0_2), .GBW(GBW_2), .VMAX(VMAX),
+               .SLEW(SLEW_2))
     u_int2 (.tick, .current(x1 / R_12 + i_dac2 + i_comp2), .out(x2), .vg(vg2));
 
   resonator #(.R(R_G)) u_res (.x2, .current(i_res));
@@ -73,11 +79,11 @@ module ctdsm_model #(
   // area 2 I t_d that the late edge loses in a change cycle.
   compensation #(.DT(DT), .CHARGE(COMPENSATE ? 2.0 * I_DAC1 : 0.0), .TAU(TAU),
                  .GAIN_RISE(GAIN1_RISE), .GAIN_FALL(GAIN1_FALL),
-                 .LATE_RISE(LATE1_RISE), .LATE_FALL(LATE1_FALL))
-    u_comp1 (.tick, .clk, .d, .chp, .chn, .dmp, .clr, .current(i_comp1));
+                 .LATE_RISE(LATE1_RISE), .LATE_FALL(LATE1_FALL), .CC(CC1))
+    u_comp1 (.tick, .clk, .d, .chp, .chn, .dmp, .clr, .vg(vg1), .current(i_comp1));
 
   compensation #(.DT(DT), .CHARGE(COMPENSATE ? 2.0 * I_DAC2 : 0.0), .TAU(TAU),
                  .GAIN_RISE(GAIN2_RISE), .GAIN_FALL(GAIN2_FALL),
-                 .LATE_RISE(LATE2_RISE), .LATE_FALL(LATE2_FALL))
-    u_comp2 (.tick, .clk, .d, .chp, .chn, .dmp, .clr, .current(i_comp2));
+                 .LATE_RISE(LATE2_RISE), .LATE_FALL(LATE2_FALL), .CC(CC2))
+    u_comp2 (.tick, .clk, .d, .chp, .chn, .dmp, .clr, .vg(vg2), .current(i_comp2));
 endmodule

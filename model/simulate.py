@@ -35,7 +35,7 @@ OFFSET = 0.01
 # ideal loop of tools/ideal_loop.py in the model's terms
 IDEAL = {"R_IN": 25e3, "R_12": 26.04e3, "R_G": 289.5e3, "C1": 12e-12, "C2": 6e-12,
          "I_DAC1": 1 / 25e3, "I_DAC2": 1 / 125e3, "A0_1": 1e12, "GBW_1": 1e15, "A0_2": 1e12,
-         "GBW_2": 1e15, "VMAX": 1e3, "TAU": 0.08 / 32e6, "OFFSET": 0.0, "NOISE_DENSITY": 0.0}
+         "GBW_2": 1e15, "SLEW_1": 1e15, "SLEW_2": 1e15, "CC1": 0.0, "CC2": 0.0, "VMAX": 1e3, "TAU": 0.08 / 32e6, "OFFSET": 0.0, "NOISE_DENSITY": 0.0}
 
 GAINS = [f"GAIN{path}_{direction}" for path in (1, 2) for direction in ("RISE", "FALL")]
 LATES = [f"LATE{path}_{direction}" for path in (1, 2) for direction in ("RISE", "FALL")]
@@ -78,6 +78,10 @@ def block_parameters(mode, blocks, core, noise, vdd):
             "GBW_1": blocks["opamp1_gbw_mhz"] * 1e6,
             "A0_2": 10 ** (blocks["opamp2_a0_db"] / 20),
             "GBW_2": blocks["opamp2_gbw_mhz"] * 1e6,
+            "SLEW_1": blocks["opamp1_slew_v_us"] * 1e6,
+            "SLEW_2": blocks["opamp2_slew_v_us"] * 1e6,
+            "CC1": blocks["cc1_pf"] * 1e-12,
+            "CC2": blocks["cc2_pf"] * 1e-12,
             "I_DAC1": 2 * core["i_dac1_ua"] * 1e-6,
             "I_DAC2": 2 * core["i_dac2_ua"] * 1e-6,
             # output stage leaves about 0.25 V to each rail
@@ -103,10 +107,21 @@ def block_parameters(mode, blocks, core, noise, vdd):
     return params
 
 
+def virtual_ground_share(params, path):
+    """Share of a change's window charge that stays on C_C when its dump ends
+    at the virtual ground. With the path's DAC current I into the integrator,
+    the single-pole op-amp holds vg at I / (C 2 pi GBW), and the window holds
+    2 I t_d, so the share is C_C / (C 2 pi GBW t_d)."""
+    capacitor = params["C1"] if path == 1 else params["C2"]
+    gbw = params["GBW_1"] if path == 1 else params["GBW_2"]
+    return params[f"CC{path}"] / (capacitor * 2 * math.pi * gbw * params["DELAY"] * params["PERIOD"])
+
+
 def header(params, steps=STEPS, measured=True):
     """params.svh for model_tb.sv. With measured gains, each is raised by the
-    model's own residue at the next edge, so that a class delivers the charge
-    the core testbench measured, residue included."""
+    model's own residue at the next edge and by what its dump leaves at the
+    virtual ground, so that a class delivers the charge the core testbench
+    measured with the modulator's input at rest."""
     delay_steps = round(params["DELAY"] * steps)
     if not 1 <= delay_steps < round(HIGH * steps):
         raise ModelError(f"delay {params['DELAY']} is outside the clock's high phase")
@@ -119,10 +134,11 @@ def header(params, steps=STEPS, measured=True):
              f"localparam bit COMPENSATE = 1'b{int(bool(params['COMPENSATE']))};",
              f"localparam integer NOISE_SEED = {int(params.get('NOISE_SEED', NOISE_SEED))};"]
     for name in ("R_IN", "R_12", "R_G", "C1", "C2", "I_DAC1", "I_DAC2", "A0_1", "GBW_1", "A0_2",
-                 "GBW_2", "VMAX", "TAU", "OFFSET", "NOISE_DENSITY"):
+                 "GBW_2", "SLEW_1", "SLEW_2", "CC1", "CC2", "VMAX", "TAU", "OFFSET", "NOISE_DENSITY"):
         lines.append(f"localparam real {name} = {float(params[name])!r};")
     for name in GAINS:
-        lines.append(f"localparam real {name} = {params[name] / (1 - residue)!r};")
+        kept = virtual_ground_share(params, int(name[4])) if measured else 0.0
+        lines.append(f"localparam real {name} = {params[name] / (1 - residue) / (1 - kept)!r};")
     for name in LATES:
         lines.append(f"localparam real {name} = {float(params[name])!r};")
     return "\n".join(lines) + "\n"

@@ -49,7 +49,8 @@ def test_doubled_delay_without_compensation(tmp_path):
 
 # block figures into model parameters
 BLOCKS = {"r_in_kohm": 25.0, "r_12_kohm": 26.0, "r_g_kohm": 290.0, "c1_pf": 12.0, "c2_pf": 6.0,
-          "opamp1_a0_db": 60.0, "opamp1_gbw_mhz": 100.0, "opamp2_a0_db": 60.0, "opamp2_gbw_mhz": 100.0}
+          "opamp1_a0_db": 60.0, "opamp1_gbw_mhz": 100.0, "opamp2_a0_db": 60.0, "opamp2_gbw_mhz": 100.0,
+          "opamp1_slew_v_us": 80.0, "opamp2_slew_v_us": 60.0, "cc1_pf": 1.6, "cc2_pf": 0.32}
 CORE = {"i_dac1_ua": 20.0, "i_dac2_ua": 4.0, "eld_frac": 0.5}
 for _path in (1, 2):
     for _direction, _sign in (("rise", 1), ("fall", -1)):
@@ -72,6 +73,14 @@ def test_charge_figures_become_gains():
     assert params["NOISE_DENSITY"] == pytest.approx((100e-6) ** 2 / 499e3)
     slow = simulate.block_parameters("slow", BLOCKS, core, NOISE, 1.8)
     assert slow["NOISE_DENSITY"] == pytest.approx(4 * params["NOISE_DENSITY"], rel=0.01)
+
+
+def test_virtual_ground_share():
+    params = simulate.block_parameters("fast", BLOCKS, CORE, NOISE, 1.8)
+    # 1.6 pF against 12 pF at 100 MHz over a 15.625 ns delay
+    assert simulate.virtual_ground_share(params, 1) == pytest.approx(1.6 / (12 * 2 * math.pi * 100e6 * 15.625e-9))
+    assert params["SLEW_1"] == pytest.approx(80e6)
+    assert params["CC2"] == pytest.approx(0.32e-12)
 
 
 def test_missing_block_figure_fails():
