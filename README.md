@@ -234,6 +234,7 @@ the core's subcircuits.
 | qcore_charge | bench/qcore_charge.sp (signoff/qcore.toml) | the drawn core alone with ccnet, a real clock and reset, D driven half a period after CLK, rising in cycle 8 and falling in cycle 10, virtual grounds held at VCM through 200 ohm | charge1_err_pct (path 1, rising change, against 2 IB3 times the CLK to D delay), charge1_fall_err_pct, q1_fc, ib3_ua, td_ns |
 | noise | bench/noise.sp, bench/noise_post.py | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2, 200 points a decade; the compensation core held in its charge window, its plate noise folded by the change spectrum of the ideal loop, and kT/C_C per change cycle | vn_fast_uv, vn_slow_uv and their parts (estimates) |
 | model | bench/model_bench.py (command) | the blocks at the corner in both modes (op-amp gain and bandwidth, R and C of the loop filter, the core's change-cycle charges at delay 0.5, the noise bench), then the real-number model in Icarus at six input levels from -6 to -1 dBFS, 2^14 cycles each | sndr_fast_db, sndr_slow_db (peak over level), the block parameters |
+| sndr_fast, sndr_slow | bench/sndr_record.py (command, outside CI, in bench/sndr.toml) running bench/sndr.sp | whole modulator with a -3 dBFS sine through 100 ohm a side, the clock running during the supply ramp, 2048 decisions after 64 cycles, tones 7, 10 and 14 (fast) or 7 and 10 (slow), breakpoints around the DAC edge; then the blocks at the same corner and the model on the same records with noise seeds 1 to 8 | SNDR of each record and pooled, the model's pooled mean, spread and lowest, and per record the harmonics, the loop delay of each edge direction and the first integrator's in-band input split into terms (doc/sndr_record.md) |
 | logic | bench/logic.py (command, no corner) | the control generator's kit-cell netlist (written from ip/clg.spice by bench/clg_netlist.py) against model/clg.sv in Icarus, seeded decisions, delays 0.1 to 0.6 of a period in both modes, resets mid-sequence; a reset test from unknown latch states | failures, unknown_outputs |
 
 In every loop and core deck the delay line is eight kit inverters loaded by
@@ -293,12 +294,12 @@ block, which Icarus runs on a fixed time step of a 32nd of a period.
 
 | Module | What it models |
 |---|---|
-| integrator | active-RC integrator with a single-pole op-amp (DC gain and gain-bandwidth product), the virtual ground's finite voltage and an output limit |
+| integrator | active-RC integrator with a single-pole op-amp (DC gain and gain-bandwidth product), a slew-limited input stage, the virtual ground's finite voltage and an output limit |
 | resonator | the T from integrator 2 into integrator 1 |
 | dac | the NRZ DAC of both paths, with the currents that the core bench measures |
 | loop_delay | the delay from the rising edge to the DAC edge, in steps |
 | clg | the control generator's equations (model/clg.sv, synthesisable, also the logic bench's reference) |
-| compensation | C_C of one path, charged in the window, dumped with its time constant and cleared; each direction's gain and late part from the core bench |
+| compensation | C_C of one path, charged in the window, dumped with its time constant toward the virtual ground's voltage and cleared; each direction's gain and late part from the core bench |
 | comparator | sampled at the rising edge, with an offset |
 | input_noise | the noise bench's input-referred noise as seeded Gaussian samples |
 
@@ -314,6 +315,17 @@ the late part of the change before, delivered just after the edge
 (doc/failures.md). Two parameters are estimates rather than simulated: the dump
 time constant (2.9 ns) and the comparator offset (10 mV, a bound on its
 mismatch).
+
+A dump ends when the plates of C_C stand at the virtual ground's differential
+voltage, and the clear throws that charge away. The virtual ground carries the
+sum of the currents into it divided by C times the op-amp's crossing (about
+64 ohm for integrator 1 at tt), so part of every change's charge follows the
+input current. The model carries this with C_C from the block bench and the
+virtual ground of its own integrator. The core bench measures the gains with
+the input at rest, so the model raises each gain by the share that its own dump
+leaves at rest, C_C / (C 2 pi GBW t_d), and the signal's part is what remains.
+Each op-amp's input stage slews at the rate that the block bench measures on
+the open-loop op-amp (a 0.4 V step, the rise from 0.2 to 0.8 V).
 
 loop_fast runs the model beside the transistor loop at its own corner, from its
 own block runs, with the same 0.25 FS input, and prints the gap between the two
@@ -357,6 +369,11 @@ Two commands cover normal use:
   CPU-minutes with the speed of the machine), and says where the waveforms are.
 - `make check` runs the Python tests, draws the core (`make layout`), then runs
   `signoff run signoff/qcore.toml` and `signoff run signoff/ctdsm.toml`.
+
+`make sndr` runs the whole modulator on transistors with a sine at the typical
+corner (SNDR_CORNER sets another), both modes side by side, and writes
+doc/sndr_record.md with the commit it ran, the command, the figures and any
+failure. It takes several hours of CPU and stays outside CI.
 
 `make plots` renders the layout picture above and the datasheet's curves
 (doc/plots.py) from the run folders of the last `signoff run`. `make sweep` runs
