@@ -98,7 +98,7 @@ convergence:
 # modes side by side, beside the model on the same records, into
 # doc/sndr_record.md. Hours of CPU, outside CI. A failed run is recorded too.
 SNDR_CORNER ?= tt
-SNDR_FOLDER := build/signoff/sndr.sim
+SNDR_FOLDER := build/signoff/sndr.sim.sndr
 SNDR_FAST := signoff sim bench/sndr.toml sndr_fast --corner $(SNDR_CORNER)
 SNDR_SLOW := signoff sim bench/sndr.toml sndr_slow --corner $(SNDR_CORNER)
 

@@ -91,7 +91,10 @@ def charge_terms(record, edges, bits, tone, period):
     fit, *_ = np.linalg.lstsq(basis, path1, rcond=None)
     unit = -fit[0]
     residue = path1 - basis @ fit
-    direction = (fit[1] - fit[2]) * (rise + fall)
+    # Rise and fall charges are fit[1] and fit[2]. Their half-difference goes
+    # with the change itself, which is shaped; their mean goes with whether the
+    # decision changed, whose density follows the input.
+    direction = (fit[1] + fit[2]) / 2 * (rise + fall)
     terms = {"path1_gain_pc": unit, "path1_rise_pc": fit[1], "path1_fall_pc": fit[2]}
     for name, sequence in (("input", charge_in), ("path1_residue", residue), ("path1_direction", direction)):
         floor, third = in_band_dbfs(sequence / unit, tone, band)
