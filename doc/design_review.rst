@@ -9,7 +9,8 @@ last column names the testbench or run that shows the fix holds. Rows 13 and 14
 come from the second review and rows 15 to 22 from the third. Rows N1 to N8
 come from a review of the charge and noise closure, which read the netlists,
 the noise testbench and its attempt records, and reran the noise testbench and
-an ideal loop.
+an ideal loop. Row D10 comes from a review that ran the whole modulator on
+transistors with a sine.
 
 .. list-table::
    :header-rows: 1
@@ -297,4 +298,9 @@ an ideal loop.
        with 0.19 dB to spare at ff in the fast mode and 0.44 dB at ss in the
        slow mode.
      - model sndr_fast and sndr_slow at every corner; make seeds (doc/seeds.md)
-
+   * - D10
+     - With a sine the transistors read under the model: each dump leaves C_C
+       at the first virtual ground, which follows the input.
+     - serious
+     - Model ends dumps there; op-amp 1 at twice its crossing.
+     - make sndr (doc/sndr_record.md)

@@ -47,13 +47,15 @@ def section(mode, folder, log_path, command):
     lines += ["", "The first integrator's in-band input split into terms, each in the output's units (dBFS, "
               "noise and distortion outside the tone's lobe, and the part at the tone's third harmonic):", "",
               "| Tone bin | Output | Input branch | Path 1 charge beyond gain and direction | "
-              "Path 1 direction difference | Virtual ground 1, mV |",
+              "Path 1 charge of a change, both directions' mean | Virtual ground 1 |",
               "|---|---|---|---|---|---|"]
     for tone, item in sorted(results["records"].items(), key=lambda pair: int(pair[0])):
         terms = item["terms"]
-        cells = [tone] + [f"{terms[name + '_dbfs']:.1f} (H3 {terms[name + '_h3_dbfs']:.1f})"
+        def level(value, third):
+            return f"{value:.1f} (H3 {third:.1f})" if np.isfinite(third) else f"{value:.1f} (H3 out of band)"
+        cells = [tone] + [level(terms[name + "_dbfs"], terms[name + "_h3_dbfs"])
                           for name in ("output", "input", "path1_residue", "path1_direction")]
-        cells.append(f"{terms['vg1_mv_dbfs']:.1f} (H3 {terms['vg1_h3_mv_dbfs']:.1f}) dB re 1 mV")
+        cells.append(level(terms["vg1_mv_dbfs"], terms["vg1_h3_mv_dbfs"]) + " dB re 1 mV")
         lines.append("| " + " | ".join(cells) + " |")
     pooled = results["transistor_pooled_db"]
     model = results["model_pooled_db"]

@@ -408,3 +408,42 @@ its own run folder. Two step-order slips had the model's compensation current
 lag one step behind its charge and the clear at the start of a cycle eat the
 first step of the window; with both mended the model with every circuit effect
 off gives the same bitstream as tools/ideal_loop.py (tests/test_model.py).
+
+## Charge left on C_C at the first virtual ground
+
+The SNDR rows stood on the model alone, and the whole modulator on transistors
+with a -3 dBFS sine read 55.37 dB at tt in the fast mode, pooled over tones 7,
+10 and 14 of 2048 decisions (54.78, 55.13 and 56.33 dB), against 57.24 dB for
+the model on the same records (`make sndr` on commit 8f4e528). A deck without
+breakpoints at the DAC edge and on the trapezoidal rule had read 52.7 dB on
+shorter records, so part of the first figure was the solver (finding D11).
+
+The record's per-cycle charges split the first integrator's input into terms.
+The input branch is clean (-100 dBFS in band). What is left of path 1's charge
+once a gain and a charge per change direction are fitted reads -63 dBFS, almost
+all of it at the tone's third harmonic, and the bitstream's own third harmonic
+stands at -59.8 dBFS at bin 7. An ideal one-bit loop reads 64.8 dB below full
+scale there, and 55.3 dB SNDR at bin 10 on its own, so the ceiling at these
+tones is about 57 dB pooled.
+
+The cause is the end of each dump. C_C dumps until its plates stand at the
+first virtual ground's differential voltage, and the clear at the start of the
+next cycle throws that charge away. The virtual ground carries the sum of the
+currents into it over C1 times the op-amp's crossing, about 118 ohm at tt, so
+the input current puts up to 3.3 mV on it at -3 dBFS, and C_C keeps up to
+0.4 % of a change's charge in proportion to the input. The density of changes
+falls with the square of the input, so the loss is a third-order term. The core
+bench saw the same effect at rest as a 1.2 % shortfall of both directions, and
+the model's gains took it in, but the model's dump emptied C_C completely, so
+nothing of it followed the signal. A copy of the record with op-amp 1 replaced
+by a linear stand-in of the same gain and crossing read 53.39 dB at bin 10 with
+the same term at -64 dBFS, so the op-amp's slewing is not it.
+
+The model's dump now ends at its own virtual ground's voltage, with C_C from
+the block bench, and each gain is raised by the share that the dump leaves at
+rest, so the core bench's figures still hold at rest. On the same block runs
+the model then read 54.3 dB pooled over four noise seeds, near the transistors.
+Op-amp 1 now has twice the gain-bandwidth (doc/attempts/sndr_fast-1.md), which
+halves the term. It also takes away the 1.2 % shortfall that hid part of path
+1's long window at ss, so charge_error at ss in the fast mode reads 6.33 % at
+delay 0.1 and 5.67 % at delay 0.3.
