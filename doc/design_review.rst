@@ -292,11 +292,9 @@ transistors with a sine.
        nominal) before any circuit effect.
      - moderate
      - The model bench runs at every corner with every circuit effect in, from
-       the block runs at that corner. It meets 56 dB at every corner (57.25 dB
-       fast and 57.58 dB slow at ss), so the capacitor trim held in reserve is
-       not built. Rerun with noise seeds 1 to 8, the peak stays above 56 dB,
-       with 0.19 dB to spare at ff in the fast mode and 0.44 dB at ss in the
-       slow mode.
+       the block runs at that corner. It meets 56 dB at every corner but one,
+       the fast mode at ss (55.92 dB, under 56 dB with each of noise seeds 1 to
+       8), and the capacitor trim held in reserve is not built.
      - model sndr_fast and sndr_slow at every corner; make seeds (doc/seeds.md)
    * - D10
      - With a sine the transistors read under the model: each dump leaves C_C

@@ -24,7 +24,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit d0136b7, in a clean
+The figures below come from one run of `.ci/run` on commit 37f2866, in a clean
 clone with an empty HOME (`signoff run signoff/qcore.toml` and
 `signoff run signoff/ctdsm.toml`).
 The quantizer and compensation core (qcore) is simulated from its extracted
@@ -41,42 +41,51 @@ with the pins, operating conditions, curves and known limitations.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.250 | 0.250 | 0.250 | extracted core | yes |
-| int1_peak | 0.6 V | 0.337 | 0.257 | 0.416 | extracted core | yes |
-| int2_peak | 0.6 V | 0.151 | 0.105 | 0.208 | extracted core | yes |
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.250 | 0.250 | extracted core | yes |
+| int1_peak | 0.6 V | 0.322 | 0.246 | 0.402 | extracted core | yes |
+| int2_peak | 0.6 V | 0.149 | 0.105 | 0.213 | extracted core | yes |
 | slow_mean | 0.22 to 0.28 FS | 0.250 |  |  | extracted core | yes |
-| power_fast | 6 mW | 3.32 |  |  | extracted core | yes |
-| power_slow | 1.6 mW | 0.85 |  |  | extracted core | yes |
-| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 5.47 | 5.66 | 8.03 | extracted core | no, 4 of 18 points |
-| charge_error_mismatch, fast mode, 8 samples, eld 0.1 and 0.5 | 5 % | 3.58 |  |  | extracted core | yes |
-| charge_error_eld60 (stretch) | 5 % | 3.13 | 103.1 | 2.99 | extracted core | no |
+| power_fast | 6 mW | 4.74 |  |  | extracted core | yes |
+| power_slow | 1.6 mW | 1.21 |  |  | extracted core | yes |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 5.42 | 6.33 | 7.98 | extracted core | no, 5 of 18 points |
+| charge_error_mismatch, fast mode, 8 samples, eld 0.1 and 0.5 | 5 % | 3.40 |  |  | extracted core | yes |
+| charge_error_eld60 (stretch) | 5 % | 2.36 | 101.0 | 2.83 | extracted core | no |
 | charge1_error (qcore alone, own row) | -1.5 to 6.5 % | 2.35 | 1.33 | 1.54 | extracted core | yes |
 | noise_fast (estimate) | 50 uV | 78.8 | 87.8 | 70.0 | schematic | no |
-| noise_slow (estimate) | 50 uV | 100.9 | 109.6 | 92.1 | schematic | no |
-| pm_int1 (fast) | 55 deg | 80.3 | 88.2 | 74.0 | schematic | yes |
-| ugf_int1 (fast) | 60 MHz | 79.9 | 89.6 | 76.2 | schematic | yes |
-| pm_int1_slow | 55 deg | 64.5 | 70.2 | 61.2 | schematic | yes |
-| pm_int2 (worse mode) | 55 deg | 63.6 | 68.8 | 60.4 | schematic | yes |
-| pm_cmfb (worst loop) | 45 deg | 62.9 | 67.6 | 57.8 | schematic | yes |
-| sndr_fast, peak over level | 56 dB | 59.14 | 57.25 | 57.57 | model | yes |
-| sndr_slow, peak over level | 56 dB | 58.37 | 57.58 | 59.01 | model | yes |
-| sndr_fast_stretch | 59 dB | 59.14 | 57.25 | 57.57 | model | tt only |
-| sndr_slow_stretch | 59 dB | 58.37 | 57.58 | 59.01 | model | ff only |
-| model_gap (loop_fast.mean_gap) | 0.02 FS | 0.0020 | 0.0034 | 0.0018 | model against extracted core | yes |
+| noise_slow (estimate) | 50 uV | 101.0 | 109.6 | 92.0 | schematic | no |
+| pm_int1 (fast) | 55 deg | 69.5 | 76.2 | 63.8 | schematic | yes |
+| ugf_int1 (fast) | 60 MHz | 159.0 | 184.7 | 145.8 | schematic | yes |
+| pm_int1_slow | 55 deg | 60.5 | 65.2 | 57.7 | schematic | yes |
+| pm_int2 (worse mode) | 55 deg | 63.7 | 68.9 | 60.4 | schematic | yes |
+| pm_cmfb (worst loop) | 45 deg | 63.5 | 67.7 | 56.7 | schematic | yes |
+| sndr_fast, peak over level | 56 dB | 58.35 | 55.92 | 58.32 | model | no, ss |
+| sndr_slow, peak over level | 56 dB | 58.50 | 56.84 | 59.30 | model | yes |
+| sndr_fast_stretch | 59 dB | 58.35 | 55.92 | 58.32 | model | no |
+| sndr_slow_stretch | 59 dB | 58.50 | 56.84 | 59.30 | model | ff only |
+| model_gap (loop_fast.mean_gap) | 0.02 FS | 0.0083 | 0.0034 | 0.0004 | model against extracted core | yes |
 | logic_bench, failed checks | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 | logic_reset, unknown outputs | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 
-Each SNDR figure is the model's peak over six levels with noise seed 1. Rerun with
-seeds 1 to 8 on the same block parameters (doc/seeds.md), the peak stays above
-56 dB everywhere; its lowest readings are 56.19 dB at ff in the fast mode and
-56.44 dB at ss in the slow mode, so the margin there is under 0.5 dB.
+Each SNDR figure is the model's peak over six levels with noise seed 1.
+sndr_fast misses 56 dB at ss. Rerun with seeds 1 to 8 on the same block parameters
+(doc/seeds.md, `make seeds` on the model folders of the run above), the fast
+mode at ss stays under 56 dB with every seed (54.92 to 55.92 dB, median
+55.32 dB). Everywhere else the peak stays above 56 dB, and its lowest readings
+are 56.51 dB at ff in the fast mode and 56.84 dB at ss in the slow mode.
 
-bit_mean_tt, the same figure held at tt alone, reads 0.250. The drawn core passes
+The whole modulator has also been run on transistors with a sine, outside CI
+(`make sndr`, doc/sndr_record.md, runs of commit 9008141, whose circuit is that
+of the run above). With a -3 dBFS sine at tt it reads 56.57 dB in the fast mode
+and 53.21 dB in the slow mode, pooled over its tones, so the slow mode fails
+56 dB at that level. One record of 2048 decisions scatters by about 1 to 2 dB.
+The model on the same records reads 55.97 +- 0.99 dB and 55.18 +- 1.53 dB over
+noise seeds 1 to 8.
+
+bit_mean_tt, the same figure held at tt alone, reads 0.242. The drawn core passes
 KLayout's and Magic's DRC and matches ip/qcore.spice in LVS. It is 574.5 x
-55.8 um (32,070 um2) with 2.83 pF of extracted wiring capacitance. Both planted
-faults of signoff/qcore.toml are caught by its row: path 1's charge current at
-IB3 instead of 2 IB3 reads -48.7 to -49.6 %, and the layout fault (the via2 of
-one path 1 sink unit left out) -2.6 to -3.9 %.
+55.8 um (32,069 um2) with 2.83 pF of extracted wiring capacitance. Both planted
+faults of signoff/qcore.toml are caught by its row: path 1's charge current at IB3 instead of 2 IB3 reads -48.7 to -49.6 %,
+and the layout fault (the via2 of one path 1 sink unit left out) -2.6 to -3.9 %.
 
 The core testbench also prints, per path, the mean charge of each kind of change
 cycle. At tt and at two of the missed points they read as follows (percent of
@@ -84,17 +93,18 @@ the NRZ charge, same run).
 
 | Point, path | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
 |---|---|---|---|---|
-| tt, delay 0.5, fast, path 1 | 99.26 | 99.07 | -99.12 | -99.09 |
-| tt, delay 0.5, fast, path 2 | 101.23 | 100.37 | -99.89 | -99.74 |
-| ss, delay 0.1, fast, path 1 | 104.60 | 104.07 | -105.66 | -105.30 |
-| ff, delay 0.5, slow, path 2 | 108.03 | 107.40 | -106.31 | -105.42 |
+| tt, delay 0.5, fast, path 1 | 99.99 | 99.82 | -99.82 | -99.83 |
+| tt, delay 0.5, fast, path 2 | 101.15 | 100.25 | -99.93 | -99.81 |
+| ss, delay 0.1, fast, path 1 | 105.06 | 104.94 | -106.33 | -106.15 |
+| ff, delay 0.5, slow, path 2 | 107.98 | 107.32 | -106.38 | -105.49 |
 
-Charge_error misses at four of its eighteen points: the fast mode at ss, delay 0.1
-(5.66 %, path 1), and the slow mode on path 2 at tt, delay 0.5 (5.47 %), and at
-ff, delays 0.3 and 0.5 (5.92 and 8.03 %). doc/failures.md and the attempt records
-give the terms that are left. At a delay of 0.6 of a period (stretch) the
-compensation holds at tt and ff but breaks down at ss, where the delay chains
-push the window past the falling clock edge.
+Charge_error misses at five of its eighteen points: the fast mode at ss, delays
+0.1 and 0.3 (6.33 and 5.67 %, path 1, whose window outlasts the DAC delay at
+ss), and the slow mode on path 2 at tt, delay 0.5 (5.42 %), and at ff, delays
+0.3 and 0.5 (5.87 and 7.98 %). doc/failures.md and the attempt records give the
+terms that are left. At a delay of 0.6 of a period (stretch) the compensation
+holds at tt and ff but breaks down at ss, where the delay chains push the window
+past the falling clock edge.
 
 ## How it works
 
@@ -151,7 +161,7 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 
 | Block | File | Contents |
 |---|---|---|
-| opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1 |
+| opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1; an output stage at 38 x IB a side and 0.9 pF of Miller capacitance put its open-loop crossing near 200 MHz, so that its virtual ground stays small for the signal current |
 | opamp2 | ip/opamp2.spice | the same topology, bias from IB2, a 144/1 input pair and 0.95 pF of Miller capacitance so that its loop crosses near 95 MHz and VG2 stays small, weak anti-lock pull-downs |
 | strongarm | ip/strongarm.spice | StrongARM comparator |
 | srlatch | ip/srlatch.spice | push-pull SR latch with keeper, after low-threshold input inverters |
@@ -395,30 +405,19 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL or when either configuration gives no verdict.
 
-`.ci/run` took 20.7 minutes of wall time (1244 s) and 113.4 CPU-minutes on an
-otherwise idle 8-core machine on commit d0136b7, within the 180 CPU-minutes of
-this stage. The qcore configuration (extraction, DRC, LVS, three runs of its bench
-and two planted faults) takes about 7 of them. From the run folders' file times,
-the transistor loops took 8.5 to 10.3 minutes each (loop_fast at three corners,
-loop_slow at tt), the 37 core runs 0.7 to 1.8 minutes each, the model bench 3.7
-to 4.4 minutes a corner, and the planted faults of ctdsm 286 s of wall time.
-The speed of this machine scatters from day to day: earlier runs of the same
-loop decks took 11.0 to 13.4 minutes (commit 6066334, 111.7 CPU-minutes in all)
-and 16.9 to 20.6 minutes (commit 475433c, 167.5 CPU-minutes). Scaled by the loop
-runs, this commit would take about 140 CPU-minutes on the first of those days
-and about 210 on the second, which is over 180. A second clean run on commit
-1f34e32, which changed only documents and an outside-CI script, gave the same
-figures in 22.6 minutes (1355 s) and 124.2 CPU-minutes. On a CI machine with two
-cores, 124.2 CPU-minutes are at least 62 minutes of wall time, within its 120.
-A third clean run on commit 0e61a6d, which changed only documents and
-outside-CI scripts since 1f34e32, in a clone under /tmp with an empty HOME, gave
-SIGNOFF PASS for qcore and SIGNOFF OPEN for ctdsm (18 of 21 rows) with every
-ctdsm figure of the report equal to the 1f34e32 run's, in 19.5 minutes (1171 s)
-and 106.2 CPU-minutes. Its lock check was not applicable, because that clone had
-no ../shared/lock beside it; the runs above were in clones under /work.
-A fourth clean run, on f3210fb (this paragraph only since 0e61a6d), in the same
-way gave the same verdicts and figures in 20.4 minutes (1224 s) and 113.0
-CPU-minutes, at least 57 minutes of wall time on two cores.
+`.ci/run` took 21.6 minutes of wall time (1298 s) and 123.3 CPU-minutes on an
+otherwise idle 8-core machine on commit 37f2866, in a clone under /tmp with an
+empty HOME, within the 180 CPU-minutes of this stage. On a CI machine with two
+cores that is at least 62 minutes of wall time, within its 120. The qcore
+configuration (extraction, DRC, LVS, three runs of its bench and two planted
+faults) takes about 2 minutes of wall time. From the run folders' file times, the
+loop benches took 10.0 to 12.2 minutes each (loop_fast at three corners with its
+blocks and model, loop_slow at tt), the 37 core runs 0.8 to 1.9 minutes each, the
+model bench 3.8 to 4.3 minutes a corner, and the planted faults of ctdsm 257 s.
+The speed of this machine scatters from day to day, and earlier runs of the same
+loop decks took up to twice as long, which would put a run over 180 CPU-minutes.
+The lock check was not applicable in that clone, which had no ../shared/lock
+beside it.
 
 ## Known behaviour
 
@@ -432,13 +431,18 @@ core points include it, and path 1 reads within 2.3 % there.
 
 ## Open items
 
-signoff/pending is the list. In short: charge_error misses at four of its
-eighteen points on the extracted core after four recorded attempts; the noise
-estimate, corrected after the design review (the compensation's plate noise folded
-by the spectrum of the change sequence, kT/C_C per change cycle), misses 50 uV by
-a factor of about 1.5 in the fast mode and 2 in the slow mode. CI fits its 180
-CPU-minutes on the run above, with less margin on a slower day of this machine
-(see Running it).
+signoff/pending is the list. In short: charge_error misses at five of its
+eighteen points on the extracted core; sndr_fast misses 56 dB at ss in the model
+(55.92 dB); the noise estimate, corrected after the design review (the
+compensation's plate noise folded by the spectrum of the change sequence, kT/C_C
+per change cycle), misses 50 uV by a factor of about 1.5 in the fast mode and 2
+in the slow mode. CI fits its 180 CPU-minutes on the run above, with less margin
+on a slower day of this machine (see Running it).
+
+SNDR on transistors. With a -3 dBFS sine at tt (doc/sndr_record.md) the whole
+modulator reads 56.57 dB in the fast mode and 53.21 dB in the slow mode, pooled
+over its tones, so the slow mode fails 56 dB at that level. One record of 2048
+decisions scatters by about 1 to 2 dB.
 
 The noise has three terms of similar size: the loop filter's impedance, the white
 noise of the compensation's charge sources, and kT/C_C. The next piece of work
