@@ -3,8 +3,8 @@ Loop gain of both integrators and of the CMFB loops of their op-amps
 
 * The input sits at +full scale, where a constant decision of 1 is the modulator's
 * static state. The DAC current then balances the input and the loops settle without help.
-.subckt stabcopy sigp sign vcm vrefp vrefn dec rate rateb ib1 ib2 cm1 cm2
-+ d1v d1i d2v d2i vg1p vg1n vg2p vg2n vdd vss
+.subckt stabcopy sigp sign vcm vrefp vrefn dec rate rateb ib1 ib2
++ d1v d1i d2v d2i c1v c1i c2v c2i vg1p vg1n vg2p vg2n vdd vss
 Rsp sigp inp 50
 Rsn sign inn 50
 
@@ -25,9 +25,17 @@ E2n g2n vg2n 0 d2v 1
 G2p 0 g2p d2i 0 1
 G2n 0 g2n 0 d2i 1
 
-* op-amps
-XA1 g1p g1n outp1 outn1 cm1 ib1 vdd vss opamp1
-XA2 g2p g2n outp2 outn2 cm2 ib2 vdd vss opamp2
+* op-amps, each CMFB loop broken at cmc by a Tian probe: a series source
+* from the error amplifier's side to the loads' side, and a current injected
+* on the loads' side
+XA1 g1p g1n outp1 outn1 cmcl1 ib1 vdd vss opamp1_amp
+XF1 outp1 outn1 vcm cmcd1 ib1 vdd vss opamp1_cmfb
+Ec1 cmcl1 cmcd1 c1v 0 1
+Gc1 0 cmcl1 c1i 0 1
+XA2 g2p g2n outp2 outn2 cmcl2 ib2 vdd vss opamp2_amp
+XF2 outp2 outn2 vcm cmcd2 ib2 vdd vss opamp2_cmfb
+Ec2 cmcl2 cmcd2 c2v 0 1
+Gc2 0 cmcl2 c2i 0 1
 
 * Comparator input pair as load. The comparator itself needs qcore, which
 * cannot be held in its tracking state for an AC analysis.
@@ -69,42 +77,67 @@ XIF vdd 0 0 vdd vdd ratebf sky130_fd_sc_hd__inv_2
 XIS 0 0 0 vdd vdd ratebs sky130_fd_sc_hd__inv_2
 
 * Probe drives, zero until a run switches one on. The copies meet only at
-* ideal sources, so each drive serves all four at once. The op-amps take
-* their CMFB reference from cm1 and cm2, apart from the network's vcm.
+* ideal sources, so each drive serves all four at once.
 Vd1v d1v 0 0 ac 0
 Vd1i d1i 0 0 ac 0
 Vd2v d2v 0 0 ac 0
 Vd2i d2i 0 0 ac 0
-Vcm1 cm1 0 0.9 ac 0
-Vcm2 cm2 0 0.9 ac 0
+Vc1v c1v 0 0 ac 0
+Vc1i c1i 0 0 ac 0
+Vc2v c2v 0 0 ac 0
+Vc2i c2i 0 0 ac 0
 
 * fast mode, dump open
 Ib1fo vdd ib1_fastopen 20u
 Ib2fo vdd ib2_fastopen 20u
-Xfastopen sigp sign vcm vrefp vrefn vdd vdd ratebf ib1_fastopen ib2_fastopen cm1 cm2
-+ d1v d1i d2v d2i vg1p_fastopen vg1n_fastopen vg2p_fastopen vg2n_fastopen vdd 0 stabcopy
+Xfastopen sigp sign vcm vrefp vrefn vdd vdd ratebf ib1_fastopen ib2_fastopen
++ d1v d1i d2v d2i c1v c1i c2v c2i vg1p_fastopen vg1n_fastopen vg2p_fastopen vg2n_fastopen vdd 0 stabcopy
 XCfo vg1p_fastopen vg1n_fastopen vg2p_fastopen vg2n_fastopen vcm 0 ccclear
 
 * fast mode, dump closed
 Ib1fd vdd ib1_fastdump 20u
 Ib2fd vdd ib2_fastdump 20u
-Xfastdump sigp sign vcm vrefp vrefn vdd vdd ratebf ib1_fastdump ib2_fastdump cm1 cm2
-+ d1v d1i d2v d2i vg1p_fastdump vg1n_fastdump vg2p_fastdump vg2n_fastdump vdd 0 stabcopy
+Xfastdump sigp sign vcm vrefp vrefn vdd vdd ratebf ib1_fastdump ib2_fastdump
++ d1v d1i d2v d2i c1v c1i c2v c2i vg1p_fastdump vg1n_fastdump vg2p_fastdump vg2n_fastdump vdd 0 stabcopy
 XCfd vg1p_fastdump vg1n_fastdump vg2p_fastdump vg2n_fastdump vcm 0 ccdump
 
 * slow mode, dump open
 Ib1so vdd ib1_slowopen 5u
 Ib2so vdd ib2_slowopen 5u
-Xslowopen sigp sign vcm vrefp vrefn vdd 0 ratebs ib1_slowopen ib2_slowopen cm1 cm2
-+ d1v d1i d2v d2i vg1p_slowopen vg1n_slowopen vg2p_slowopen vg2n_slowopen vdd 0 stabcopy
+Xslowopen sigp sign vcm vrefp vrefn vdd 0 ratebs ib1_slowopen ib2_slowopen
++ d1v d1i d2v d2i c1v c1i c2v c2i vg1p_slowopen vg1n_slowopen vg2p_slowopen vg2n_slowopen vdd 0 stabcopy
 XCso vg1p_slowopen vg1n_slowopen vg2p_slowopen vg2n_slowopen vcm 0 ccclear
 
 * slow mode, dump closed
 Ib1sd vdd ib1_slowdump 5u
 Ib2sd vdd ib2_slowdump 5u
-Xslowdump sigp sign vcm vrefp vrefn vdd 0 ratebs ib1_slowdump ib2_slowdump cm1 cm2
-+ d1v d1i d2v d2i vg1p_slowdump vg1n_slowdump vg2p_slowdump vg2n_slowdump vdd 0 stabcopy
+Xslowdump sigp sign vcm vrefp vrefn vdd 0 ratebs ib1_slowdump ib2_slowdump
++ d1v d1i d2v d2i c1v c1i c2v c2i vg1p_slowdump vg1n_slowdump vg2p_slowdump vg2n_slowdump vdd 0 stabcopy
 XCsd vg1p_slowdump vg1n_slowdump vg2p_slowdump vg2n_slowdump vcm 0 ccdump
+
+* Reference loop for the CMFB probe: two poles at 10 kHz and 10 MHz, a DC
+* gain of 1000, a 10 k driver into a 10 k load with 1 pF, so that both sides of
+* the break load each other
+.subckt cmreference c1v c1i c2v c2i
+G1 0 n1 cmcl1 0 1m
+R1 n1 0 1k
+C1 n1 0 15.915n
+G2 0 n2 n1 0 1m
+R2 n2 0 1k
+C2 n2 0 15.915p
+Ed drive 0 n2 0 -1e3
+Ro drive cmcd1 10k
+Ec1 cmcl1 cmcd1 c1v 0 1
+Gc1 0 cmcl1 c1i 0 1
+Ri cmcl1 0 10k
+Ci cmcl1 0 1p
+* the second drive pair sees a plain resistor
+Ec2 cmcl2 cmcd2 c2v 0 1
+Gc2 0 cmcl2 c2i 0 1
+Rl2 cmcl2 0 1k
+Rd2 cmcd2 0 1k
+.ends cmreference
+Xreference c1v c1i c2v c2i cmreference
 
 .control
 set num_threads=1
@@ -147,17 +180,33 @@ foreach k 1 2
   end
 end
 
-* CMFB loops. The op-amps are simulated whole, so their CMFB loops cannot be
-* broken. Instead the CMFB reference is driven and the output common mode read,
-* which is T/(1 + T) as long as the error amplifier treats both of its inputs
-* alike. This reads within a few degrees of a break at the CMFB output.
+* CMFB loops, by Tian's two injections at cmc. With Vx the voltage on the
+* loads' side and Ix the current into the series source from that side, the
+* voltage run (1) and the current run (2) give
+* T = -1/(1 - 1/(2 (Ix1 Vx2 - Vx1 Ix2) + Vx1 + Ix2)).
+* The reference loop takes the same drives and must read its known margin.
 foreach k 1 2
-  alter @vcm{$k}[acmag]=1
+  alter @vc{$k}v[acmag]=1
   ac dec 40 1e3 5e9
-  alter @vcm{$k}[acmag]=0
-  foreach c $copies
-    let outcm = (v(x{$c}.outp{$k})+v(x{$c}.outn{$k}))/2/v(cm{$k})
-    let loop = outcm/(1 - outcm)
+  alter @vc{$k}v[acmag]=0
+  foreach c $copies reference
+    let vx_{$c} = v(x{$c}.cmcl{$k})
+    let ix_{$c} = i(e.x{$c}.ec{$k})
+  end
+  set vrun = $curplot
+  alter @vc{$k}i[acmag]=1
+  ac dec 40 1e3 5e9
+  alter @vc{$k}i[acmag]=0
+  set cmloops = ( $copies )
+  if $k = 1
+    set cmloops = ( $copies reference )
+  end
+  foreach c $cmloops
+    let vx1 = {$vrun}.vx_{$c}
+    let ix1 = {$vrun}.ix_{$c}
+    let vx2 = v(x{$c}.cmcl{$k})
+    let ix2 = i(e.x{$c}.ec{$k})
+    let loop = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
     let loopmag = mag(loop)
     let loopph = 180/pi*ph(loop)
     let fu = -1
@@ -170,6 +219,48 @@ foreach k 1 2
     set ugfc = ( $ugfc $&mhz )
   end
 end
+
+* The reference loop is the fifth of the first op-amp's list. Its known
+* margin comes from its transfer function.
+let known = 1e3/((1 + j(frequency)/1e4)*(1 + j(frequency)/1e7))*10e3/(10e3 + 10e3 + j(2*pi*frequency)*10e3*10e3*1e-12)
+let knownmag = mag(known)
+let knownph = 180/pi*ph(known)
+let fk = -1
+let phk = -1000
+meas ac fk when knownmag=1 fall=last
+meas ac phk find knownph at=$&fk
+let pmk = 180 - abs(phk)
+let cmpm = vector(9)
+let cmugf = vector(9)
+let n = 0
+foreach x $pmc
+  let cmpm[n] = $x
+  let n = n + 1
+end
+let n = 0
+foreach x $ugfc
+  let cmugf[n] = $x
+  let n = n + 1
+end
+let pmr = cmpm[4]
+let ugfr = cmugf[4]
+let miss = abs(pmr - pmk)
+echo "pmcm_reference = $&pmr"
+echo "pmcm_reference_known = $&pmk"
+if fk <= 0
+  echo "Error: the reference loop has no unity-gain crossing"
+  quit 1
+end
+if ugfr <= 0
+  echo "Error: the CMFB probe finds no crossing on the reference loop"
+  quit 1
+end
+if miss > 0.2
+  echo "Error: the CMFB probe misreads the reference loop"
+  quit 1
+end
+set pmc = ( $pmc[1-4] $pmc[6-9] )
+set ugfc = ( $ugfc[1-4] $ugfc[6-9] )
 
 * A failed measure leaves its sentinel, and the run stops rather than print it.
 let pm = vector(16)

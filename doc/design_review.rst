@@ -10,7 +10,7 @@ come from the second review and rows 15 to 22 from the third. Rows N1 to N8
 come from a review of the charge and noise closure, which read the netlists,
 the noise testbench and its attempt records, and reran the noise testbench and
 an ideal loop. Row D10 comes from a review that ran the whole modulator on
-transistors with a sine.
+transistors with a sine. Rows from P1 on come from later checks of the benches.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,9 @@ transistors with a sine.
      - serious
      - Model ends dumps there; op-amp 1 at twice its crossing.
      - make sndr (doc/sndr_record.md)
+   * - P1
+     - pm_cmfb was read through the CMFB reference, which no longer acts like
+       the sensed input; a break at cmc reads 44.2 degrees at ff.
+     - serious
+     - Break at cmc by Tian's injections; 8 x 8 um MIM across R_D.
+     - stab (pmcm_min, pmcm_reference)

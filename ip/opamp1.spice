@@ -55,9 +55,13 @@ XCS2 outn cms sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * Error amplifier, degenerated to keep the CM loop well below the pole at cmc,
 * which carries the gates of both wide loads, and R_D is long because the output
 * stage has twice the gain in the CM loop. Split tails leave the headroom alone.
+* C_D bypasses R_D above a few MHz, a lead that gives back the phase of the
+* output pole and the cmc pole at the CM crossing without lowering the CM gain
+* at DC. A longer R_D instead cost path 1 charge at ss.
 XMTA taila ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMTB tailb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRD taila tailb vss sky130_fd_pr__res_high_po w=1 l=367.08
+XCD taila tailb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XM1 cmc cms taila vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM2 ref vcm tailb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM3 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.3 l=1 as=5.307 ad=5.307 ps=37.18 pd=37.18

@@ -57,7 +57,7 @@ with the pins, operating conditions, curves and known limitations.
 | ugf_int1 (fast) | 60 MHz | 159.0 | 184.7 | 145.8 | schematic | yes |
 | pm_int1_slow | 55 deg | 60.5 | 65.2 | 57.7 | schematic | yes |
 | pm_int2 (worse mode) | 55 deg | 63.7 | 68.9 | 60.4 | schematic | yes |
-| pm_cmfb (worst loop) | 45 deg | 63.5 | 67.7 | 56.7 | schematic | yes |
+| pm_cmfb (worst loop, break at cmc) | 45 deg | 64.3 | 69.0 | 57.3 | schematic | yes |
 | sndr_fast, peak over level | 56 dB | 58.35 | 55.92 | 58.32 | model | no, ss |
 | sndr_slow, peak over level | 56 dB | 58.50 | 56.84 | 59.30 | model | yes |
 | sndr_fast_stretch | 59 dB | 58.35 | 55.92 | 58.32 | model | no |
@@ -66,7 +66,9 @@ with the pins, operating conditions, curves and known limitations.
 | logic_bench, failed checks | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 | logic_reset, unknown outputs | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 
-Each SNDR figure is the model's peak over six levels with noise seed 1.
+pm_cmfb comes from the stability bench at each corner on the commit that broke
+the CMFB loops at cmc and added C_D to op-amp 1 (`signoff sim signoff/ctdsm.toml
+stab`). Each SNDR figure is the model's peak over six levels with noise seed 1.
 sndr_fast misses 56 dB at ss. Rerun with seeds 1 to 8 on the same block parameters
 (doc/seeds.md, `make seeds` on the model folders of the run above), the fast
 mode at ss stays under 56 dB with every seed (54.92 to 55.92 dB, median
@@ -161,7 +163,7 @@ the same in both modes. The rate switch sits at the virtual-ground end of every 
 
 | Block | File | Contents |
 |---|---|---|
-| opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1; an output stage at 38 x IB a side and 0.9 pF of Miller capacitance put its open-loop crossing near 200 MHz, so that its virtual ground stays small for the signal current |
+| opamp1 | ip/opamp1.spice | two-stage Miller, LVT NMOS input pair, resistive CMFB, bias from IB1; an output stage at 38 x IB a side and 0.9 pF of Miller capacitance put its open-loop crossing near 200 MHz, so that its virtual ground stays small for the signal current; a MIM across the CMFB error amplifier's degeneration gives the CM loop its phase margin |
 | opamp2 | ip/opamp2.spice | the same topology, bias from IB2, a 144/1 input pair and 0.95 pF of Miller capacitance so that its loop crosses near 95 MHz and VG2 stays small, weak anti-lock pull-downs |
 | strongarm | ip/strongarm.spice | StrongARM comparator |
 | srlatch | ip/srlatch.spice | push-pull SR latch with keeper, after low-threshold input inverters |
@@ -240,7 +242,7 @@ the core's subcircuits.
 | loop_fast | bench/loop_fast.py (command) running bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles; then the blocks at the same corner (bench/model_blocks.sp, the core at delay 0.5, noise) and the model with the same input over 4096 cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac, change_share, and the model's model_bit_mean, model_change_share and mean_gap (the difference of the two means) |
 | loop_slow | bench/loop_slow.sp | the same deck at 8 MHz, RATE low, a quarter of the bias | bit_mean, power_mw, change_share |
 | core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 8-cycle pattern (1 1 0 0 0 1 0 1) that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
-| stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; CM loops from the closed-loop CM response | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min |
+| stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; each CMFB loop broken at cmc by Tian's two injections, checked on a reference loop of known margin | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min, pmcm_reference |
 | qcore_charge | bench/qcore_charge.sp (signoff/qcore.toml) | the drawn core alone with ccnet, a real clock and reset, D driven half a period after CLK, rising in cycle 8 and falling in cycle 10, virtual grounds held at VCM through 200 ohm | charge1_err_pct (path 1, rising change, against 2 IB3 times the CLK to D delay), charge1_fall_err_pct, q1_fc, ib3_ua, td_ns |
 | noise | bench/noise.sp, bench/noise_post.py | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2, 200 points a decade; the compensation core held in its charge window, its plate noise folded by the change spectrum of the ideal loop, and kT/C_C per change cycle | vn_fast_uv, vn_slow_uv and their parts (estimates) |
 | model | bench/model_bench.py (command) | the blocks at the corner in both modes (op-amp gain and bandwidth, R and C of the loop filter, the core's change-cycle charges at delay 0.5, the noise bench), then the real-number model in Icarus at six input levels from -6 to -1 dBFS, 2^14 cycles each | sndr_fast_db, sndr_slow_db (peak over level), the block parameters |
@@ -289,9 +291,17 @@ errors of the start-up.
 
 The stability bench cannot hold the real dump switches closed in an AC analysis,
 since their controls come from latches, so it stands in 200 ohm kit resistors for
-them. Its common-mode phase margin is taken from the closed-loop common-mode response
-rather than from a break inside the op-amp; against a break at the CMFB output it
-read between 1.5 degrees optimistic (ff) and 2.7 degrees pessimistic (ss).
+them. Each CMFB loop is broken at cmc, between the error amplifier (opamp1_cmfb or
+opamp2_cmfb) and the loads of the first stage (opamp1_amp or opamp2_amp), with a
+series 0 V source and an injected current (Tian's method), so both halves stay
+loaded as on chip. With the CMFB loop open, the first integrator's capacitor and
+the finite output resistance of the input pair's tail form a positive common-mode
+loop, so the broken loop has a right-half-plane pole near 40 kHz and its phase
+rises, crossing 180 degrees well above unity gain. The loop is then stable only
+for enough CM gain, and the margin read at the unity crossing is the distance of
+that phase from 180 degrees. A reference loop in the same deck (two poles, a
+10 k driver into 10 k with 1 pF) takes the same drives and must read its known
+57.75 degrees within 0.2 degrees, or the run stops.
 
 The ideal loop used to choose the coefficients is tools/ideal_loop.py, which is a
 design aid. The model below, with every circuit effect off, gives exactly its

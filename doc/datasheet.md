@@ -102,7 +102,7 @@ process corner.
 | ugf_int1, fast mode | at least 60 MHz | 145.8 MHz | ff | schematic | yes |
 | pm_int1_slow | at least 55 deg | 57.7 deg | ff | schematic | yes |
 | pm_int2, worse mode | at least 55 deg | 60.4 deg | ff | schematic | yes |
-| pm_cmfb, worst loop | at least 45 deg | 56.7 deg | ff | schematic | yes |
+| pm_cmfb, worst loop, break at cmc | at least 45 deg | 57.3 deg | ff | schematic | yes |
 | logic_bench, failed checks | 0 | 0 | no corner | Icarus | yes |
 | logic_reset, unknown outputs | 0 | 0 | no corner | Icarus | yes |
 
@@ -119,7 +119,10 @@ Figures at each corner:
 | model_gap (FS) | 0.0083 | 0.0034 | 0.0004 |
 | noise_fast, noise_slow at 85 C (uV) | 78.8, 101.0 | 87.8, 109.6 | 70.0, 92.0 |
 | pm_int1, ugf_int1 | 69.5 deg, 159.0 MHz | 76.2 deg, 184.7 MHz | 63.8 deg, 145.8 MHz |
-| pm_int1_slow, pm_int2, pm_cmfb (deg) | 60.5, 63.7, 63.5 | 65.2, 68.9, 67.7 | 57.7, 60.4, 56.7 |
+| pm_int1_slow, pm_int2, pm_cmfb (deg) | 60.5, 63.7, 64.3 | 65.2, 68.9, 69.0 | 57.7, 60.4, 57.3 |
+
+pm_cmfb comes from the stability bench at each corner on the commit that broke
+the CMFB loops at cmc and added C_D to op-amp 1.
 
 Both SNDR rows peak at -2 dBFS input at every corner, except the fast mode at ss,
 which peaks at -3 dBFS. The model runs six levels from -6 to -1 dBFS, 1 dB apart,

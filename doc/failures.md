@@ -447,3 +447,33 @@ Op-amp 1 now has twice the gain-bandwidth (doc/attempts/sndr_fast-1.md), which
 halves the term. It also takes away the 1.2 % shortfall that hid part of path
 1's long window at ss, so charge_error at ss in the fast mode reads 6.33 % at
 delay 0.1 and 5.67 % at delay 0.3.
+
+## CMFB loop of op-amp 1 read through its reference
+
+After op-amp 1's output stage went to 38 x IB a side, the stability bench still
+read 56.7 degrees for the worst CMFB loop at ff. It drove the CMFB reference and
+turned the output common mode into T = CL/(1 - CL), which holds only while the
+error amplifier treats its reference and its sensed input alike. With R_D
+doubled the reference reaches cmc through another path. A break at cmc with
+Tian's two injections read 44.2 degrees at ff in the slow mode (6.6 MHz) and
+47.9 degrees in the fast mode, under the 45 of pm_cmfb.
+
+The break also shows that the CMFB loop, once opened, has a right-half-plane
+pole near 40 kHz: the first integrator's capacitor and the finite output
+resistance of the input pair's tail close a positive common-mode loop. The loop
+is therefore stable only with enough CM gain, and its phase crosses 180 degrees
+near 800 kHz with 23 dB of gain to spare at ff in the slow mode.
+
+R_D at twice its length (734 um) gave 54.3 degrees at ff, but it lowers the CM
+gain that the loop needs. The core bench at ss in the fast mode then read 12.3 %
+at delay 0.1 (path 1's single rising change at 87.7 %), and the noise bench
+found no operating point at ss, so it was left out. A 6 x 6 um MIM across R_D
+gave 52.0 degrees at ff and took the model's sndr_fast at ss from 55.92 to
+54.11 dB. The kept fix is an 8 x 8 um MIM (C_D) across R_D, a lead that leaves
+the CM gain at DC alone: 57.3, 64.3 and 69.0 degrees worst at ff, tt and ss.
+The listed charge points do not grow with it (6.28, 5.32, 5.40, 5.87 and
+7.98 %). The model's sndr_fast at ss reads 54.93 dB with it against 55.92 dB
+before, and 54.67 to 55.84 dB over noise seeds 1 to 8 against 54.92 to
+55.92 dB. Its path 1 gains at ss moved by about 1 % (1.0075 and 1.0054 rising
+and falling, against 1.0051 and 1.0196), and the model's SNDR at ss follows
+such moves by a dB or two in either direction.
