@@ -69,6 +69,9 @@ Cq2n q2n 0 1p
 .ic v(q1p)=0 v(q1n)=0 v(q2p)=0 v(q2n)=0
 
 .save v(clk) v(d) v(xdac.dac_gate_p) v(l8) v(m8) v(q1p) v(q1n) v(q2p) v(q2n)
+
+* PMOS steering gate lines of both paths, for the window figures
+.save v(xq.xsw.chp_low) v(xq.xsw.chn_low) v(xq.xsw.chp_low2) v(xq.xsw.chn_low2)
 .control
 set dacedge = xdac.dac_gate_p
 set trimfrom1 = 5
@@ -84,6 +87,13 @@ set measure_reltol = 3e-4
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata core.dat v(clk) v(d) v(q1p) v(q1n) v(q2p) v(q2n)
+
+* window figures, path 1 and path 2 lines by the direction they serve
+let dac_edge = v(xdac.dac_gate_p)
+let chp1 = v(xq.xsw.chp_low)
+let chn1 = v(xq.xsw.chn_low)
+let chp2 = v(xq.xsw.chp_low2)
+let chn2 = v(xq.xsw.chn_low2)
+wrdata core.dat v(clk) v(d) v(q1p) v(q1n) v(q2p) v(q2n) dac_edge chp1 chn1 chp2 chn2
 .endc
 .end

@@ -42,6 +42,14 @@ def synthetic(bits, delay=0.5, gain=1.0, extra=None, rise_gain=None, repeat_gain
     d_level = np.where(phase < delay, old, new)
     waves = {"time": time, "v(clk)": clock, "v(d)": np.where(d_level > 0, 1.8, 0.0)}
 
+    # DAC gate line and steering lines, each window as long as the DAC delay
+    flips = np.cumsum(np.concatenate(([0], np.array(bits[1:]) != np.array(bits[:-1]))))
+    waves["dac_edge"] = np.where((flips[cycle] - (phase < delay) * (new != old)) % 2 == 1, 1.8, 0.0)
+    open_line = (new != old) & (phase >= 0.05) & (phase < 0.05 + delay)
+    for path in (1, 2):
+        waves[f"chp{path}"] = np.where(open_line & (new > 0), 0.0, 1.8)
+        waves[f"chn{path}"] = np.where(open_line & (new < 0), 0.0, 1.8)
+
     # meters: running integral of each side's current, one volt per picocoulomb
     step = PERIOD / POINTS
     for number, share in ((1, 1.0), (2, 0.2)):

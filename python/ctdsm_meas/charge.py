@@ -127,14 +127,14 @@ def path_errors(charge, decision, period, history=0):
     return result
 
 
-def core_figures(waves, start, pattern=None):
-    """Figures of the core testbench from its wrdata columns.
+def measured_cycles(waves, start, pattern=None):
+    """Clock edges, history, threshold and decisions of the cycles a figure uses.
 
     The first cycle used starts at the clock edge nearest start periods from
     time zero, since edges during the supply ramp may or may not be seen. With a
     pattern length, only whole periods of the comparator pattern count.
     """
-    for name in COLUMNS + PATHS[1] + PATHS[2]:
+    for name in COLUMNS:
         if name not in waves:
             raise MeasurementError(f"column {name} is missing")
     time = waves["time"]
@@ -156,8 +156,18 @@ def core_figures(waves, start, pattern=None):
         if whole == 0:
             raise MeasurementError(f"fewer than {pattern} cycles after cycle {start}")
         edges = edges[:history + whole + 1]
-    period = np.diff(edges)
     decision = decisions(time, waves["v(d)"], edges, threshold)
+    return edges, history, threshold, decision
+
+
+def core_figures(waves, start, pattern=None):
+    """Figures of the core testbench from its wrdata columns."""
+    for name in PATHS[1] + PATHS[2]:
+        if name not in waves:
+            raise MeasurementError(f"column {name} is missing")
+    edges, history, threshold, decision = measured_cycles(waves, start, pattern)
+    time = waves["time"]
+    period = np.diff(edges)
     figures = {"cycles": len(period) - history}
     for number, (meter_p, meter_n) in PATHS.items():
         reading = (waves[meter_n] - waves[meter_p]) / 2 * METER_FARADS
@@ -175,6 +185,83 @@ def core_figures(waves, start, pattern=None):
     return figures
 
 
+# Steering gate lines of each path, by the direction of the change they serve.
+# A PMOS steering switch is on while its line is below mid-supply.
+WINDOW_LINES = {1: {"rise": "chp1", "fall": "chn1"}, 2: {"rise": "chp2", "fall": "chn2"}}
+DAC_EDGE = "dac_edge"
+
+
+def first_crossing(time, volts, threshold, begin, end, falling):
+    """Time of the first crossing in one direction inside [begin, end), or None."""
+    inside = np.nonzero((time >= begin) & (time < end))[0]
+    if len(inside) < 2:
+        return None
+    index = inside[:-1]
+    above = volts[index] >= threshold
+    after = volts[index + 1] >= threshold
+    hits = index[above & ~after] if falling else index[~above & after]
+    if len(hits) == 0:
+        return None
+    k = hits[0]
+    frac = (threshold - volts[k]) / (volts[k + 1] - volts[k])
+    return time[k] + frac * (time[k + 1] - time[k])
+
+
+def window_figures(waves, start, pattern=None):
+    """Window length of each path against the DAC delay, over the change cycles.
+
+    The DAC delay of a cycle runs from its rising CLK edge to the first crossing
+    of the DAC gate line through mid-supply. A window runs from the steering
+    line's fall through mid-supply after that CLK edge to its next rise, both
+    inside the cycle. The excess is the window less the DAC delay of the same
+    cycle, in ns.
+    """
+    names = [DAC_EDGE] + [line for lines in WINDOW_LINES.values() for line in lines.values()]
+    for name in names:
+        if name not in waves:
+            raise MeasurementError(f"column {name} is missing")
+    edges, history, threshold, decision = measured_cycles(waves, start, pattern)
+    time = waves["time"]
+    change = np.concatenate(([False], decision[1:] != decision[:-1]))
+    change[:max(history, 1)] = False
+    if not change.any():
+        raise MeasurementError("no cycle in which the decision changed")
+
+    delays = []
+    windows = {(number, direction): [] for number in WINDOW_LINES for direction in ("rise", "fall")}
+    for index in np.nonzero(change)[0]:
+        begin, end = edges[index], edges[index + 1]
+        dac = waves[DAC_EDGE]
+        edge = [first_crossing(time, dac, threshold, begin, end, falling) for falling in (False, True)]
+        edge = [value for value in edge if value is not None]
+        if not edge:
+            raise MeasurementError(f"no DAC edge in the change cycle at {begin * 1e9:.2f} ns")
+        delay = min(edge) - begin
+        direction = "rise" if decision[index] > 0 else "fall"
+        for number, lines in WINDOW_LINES.items():
+            volts = waves[lines[direction]]
+            on = first_crossing(time, volts, threshold, begin, end, True)
+            off = None if on is None else first_crossing(time, volts, threshold, on, end, False)
+            if on is None or off is None:
+                raise MeasurementError(
+                    f"path {number} has no whole window on {lines[direction]} in the change cycle "
+                    f"at {begin * 1e9:.2f} ns")
+            windows[(number, direction)].append((off - on, off - on - delay))
+        delays.append(delay)
+
+    figures = {"dac_delay_ns": float(np.mean(delays)) * 1e9}
+    for number in WINDOW_LINES:
+        both = windows[(number, "rise")] + windows[(number, "fall")]
+        figures[f"window{number}_ns"] = float(np.mean([length for length, _ in both])) * 1e9
+        figures[f"window{number}_excess_ns"] = float(np.mean([excess for _, excess in both])) * 1e9
+        for direction in ("rise", "fall"):
+            found = windows[(number, direction)]
+            if not found:
+                raise MeasurementError(f"no {direction} change cycle for the path {number} window")
+            figures[f"window{number}_{direction}_excess_ns"] = float(np.mean([excess for _, excess in found])) * 1e9
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Charge per cycle of the core testbench")
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/core.dat)")
@@ -183,7 +270,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core.dat")
     try:
-        figures = core_figures(read_wrdata(path), args.start, args.pattern)
+        waves = read_wrdata(path)
+        figures = core_figures(waves, args.start, args.pattern)
+        figures.update(window_figures(waves, args.start, args.pattern))
     except MeasurementError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
