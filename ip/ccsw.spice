@@ -130,23 +130,19 @@ XSP1P vcm park_p src1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16
 XSN1P vcm park_n snk1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * path 2 late opening
-* Path 2 opens its window one loaded inverter after path 1 and closes it with
-* path 1. The control generator's window is long enough for path 1's switching
-* losses, which path 2 hardly has. The window outlasts the DAC delay by about
-* 0.25 ns at tt and 0.7 ns at ss. The 2.8 um MIM sets about 0.17 ns at tt, and
-* the PMOS is twice the NMOS so both polarities come out together.
+* Path 2 opens its window one inverter after path 1 and closes it with path 1.
+* The inverters carry no MIM, because path 2 needs about 0.8 ns over the DAC
+* delay at ss, as path 1 does, and the control generator's window no longer
+* runs long there. The PMOS is twice the NMOS so both polarities come out
+* together.
 XLCHPLP chp_late chpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLCHPLN chp_late chpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XLCHPLC chp_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XLCHPBLP chpb_late chp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLCHPBLN chpb_late chp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XLCHPBLC chpb_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XLCHNLP chn_late chnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLCHNLN chn_late chnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XLCHNLC chn_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XLCHNBLP chnb_late chn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XLCHNBLN chnb_late chn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XLCHNBLC chnb_late vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * path 2 steering gates, NAND for the PMOS and NOR for the NMOS switches
 * Their loads are a few fF, so minimum gates keep them fast.

@@ -13,9 +13,9 @@ xdrc dl vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 * window delay
 * The window and everything it decides run on CLK and the replica output, each
 * delayed by a chain of loaded inverters. That frees the start of every cycle
-* for a short clear of C_C, which removes what the last dump left on it. The D
-* chain is about 0.25 ns slower at tt, which returns the charge that this residue
-* and the switching of the window would otherwise cost in the fast mode.
+* for a short clear of C_C, which removes what the last dump left on it. The two
+* chains are twins with the same cells and tap loads, interleaved in the drawn
+* core, so an offset between them no longer grows fourfold at ss.
 xkd1 clk vss vss vdd vdd ck_a sky130_fd_sc_hd__inv_1
 xkd2 ck_a vss vss vdd vdd ck_b sky130_fd_sc_hd__inv_1
 xkd3 ck_b vss vss vdd vdd ck_c sky130_fd_sc_hd__inv_1
@@ -40,13 +40,19 @@ xdd5 dl_d vss vss vdd vdd dl_e sky130_fd_sc_hd__inv_1
 xdd6 dl_e vss vss vdd vdd dl_f sky130_fd_sc_hd__inv_1
 xdd7 dl_f vss vss vdd vdd dlb sky130_fd_sc_hd__inv_1
 xdd8 dlb vss vss vdd vdd dld sky130_fd_sc_hd__inv_2
-xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05
-xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05
-* stand in for the clear gates on ck_b and ck_c
-xddl1 dl_b vss vss vdd vdd dl_load1 sky130_fd_sc_hd__inv_1
-xddl2 dl_c vss vss vdd vdd dl_load2 sky130_fd_sc_hd__inv_1
+* Two taps carry slightly larger MIMs than the clock chain, about 0.08 ns at tt
+* and 0.18 ns at ss. The window then returns the switching loss at small delays
+* without running short at half a period at ss, where the dump has the least time.
+xdc1 dl_a vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xdc2 dl_b vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xdc3 dl_c vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xdc4 dl_d vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+
+* clear gate stand-ins on dl_b and dl_c
+* Each is the same cell on the same pin as the clock tap's own load, switching
+* as that gate does, so both taps see equal input and Miller capacitance.
+xddl1 dl_b vss vss vss vdd vss vss vdd vdd dl_load1 sky130_fd_sc_hd__o41ai_1
+xddl2 vdd dl_c vdd vss vss vdd vdd dl_load2 sky130_fd_sc_hd__nand3_1
 
 * decision latches
 * QO and TR move one latch delay after a CLKD edge, while every window gate takes
