@@ -447,3 +447,24 @@ Op-amp 1 now has twice the gain-bandwidth (doc/attempts/sndr_fast-1.md), which
 halves the term. It also takes away the 1.2 % shortfall that hid part of path
 1's long window at ss, so charge_error at ss in the fast mode reads 6.33 % at
 delay 0.1 and 5.67 % at delay 0.3.
+
+## Path 1's window outgrew the DAC delay at ss
+
+With op-amp 1 at twice its gain-bandwidth, charge_error at ss in the fast mode
+read 6.33 % at delay 0.1 and 5.67 % at 0.3, path 1 putting back 5 to 6.4 % too
+much in both directions. The window's two edges came from chains that were
+meant to match but did not. The D chain carried larger MIMs than the CLK chain
+and inverters where the clock taps drive the clear gates, so it ran 0.30 ns
+behind at tt and 0.58 ns behind at ss. With the xnor and the steering lines'
+slower closing edge, the window outlasted the DAC delay by 1.1 to 1.3 ns at ss.
+That offset had been set at tt to return the window's switching loss, and the
+unit widths of path 1 had been trimmed around it.
+
+The chains are now twins with the clock taps' own cells as stand-ins, and only
+the two middle D taps keep a slightly larger MIM, about 0.08 ns at tt. Path 2
+takes its window from path 1's lines, so its late opening lost its MIMs to keep
+the window it had at ss. The excess is now 0.77 to 0.84 ns at ss and 0.44 to
+0.57 ns at tt on path 1, and the core testbench prints it at every point as the
+window figures. What is left at ss is the fall of path 1's charge with the
+delay, about 7 % from 0.1 to 0.5 in a change after a change, so delay 0.5 reads
+3.90 % there where it read 2.71 %.
