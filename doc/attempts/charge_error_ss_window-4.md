@@ -34,3 +34,6 @@ every corner). Path 1's spread at ss is now set by the fall of its charge with
 the delay, from about 103 % at 0.1 to 96 % at 0.5 in a change after a change,
 so delay 0.5 at ss reads more than before. Only ff, slow, delay 0.5 still
 misses, on path 2.
+
+charge_error_mismatch (tt, fast, 8 fixed-seed samples at delays 0.1 and 0.5)
+reads 3.75 % at worst (delay 0.1, sample 4, path 2), against 3.58 % before.
