@@ -22,6 +22,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 KIT_NAME = re.compile(r"\bsky130_fd_sc_hd__\w+")
+INNER_PROBE = re.compile(r"\b(x\w+)\.(\w+(?:\.\w+)+)\b", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -99,11 +100,29 @@ def assemble(deck, env, params):
     parts = [lines[0], f".include {env['header']}", f".include {env['netlist']}", kit_cells(used, have)]
     if overrides:
         parts.append(f".param {overrides}")
-    parts += body
+    parts += [flat_probes(line, netlist) for line in body]
     if overrides:
         parts.append(f".param {overrides}")
     parts.append(".end")
     return "\n".join(parts) + "\n"
+
+
+def flat_probes(text, netlist):
+    """Inner nets of a flat extracted cell carry their path joined by underscores.
+
+    A deck probes them as in the schematic (xq.xsw.chp_low). Where the netlist
+    holds the joined name (xsw_chp_low) and not the subcircuit, the probe is
+    rewritten to it, as signoff does for its own decks.
+    """
+    names = set(re.findall(r"\b\w+\b", netlist.lower()))
+
+    def joined(match):
+        flat = match.group(2).replace(".", "_")
+        if flat.lower() in names:
+            return f"{match.group(1)}.{flat}"
+        return match.group(0)
+
+    return INNER_PROBE.sub(joined, text)
 
 
 def figures_of(text, source, strict=True):
