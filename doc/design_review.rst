@@ -308,3 +308,10 @@ transistors with a sine. Rows from P1 on come from later checks of the benches.
      - serious
      - Break at cmc by Tian's injections; 8 x 8 um MIM across R_D.
      - stab (pmcm_min, pmcm_reference)
+   * - P2
+     - At ss path 1's charge window outlasted the DAC delay by 1.1 to 1.3 ns,
+       because its CLK and D chains did not match; charge_error read 6.33 %
+       at delay 0.1.
+     - serious
+     - Twin chains with equal tap loads.
+     - core (window figures, charge_error)

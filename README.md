@@ -241,7 +241,7 @@ the core's subcircuits.
 |---|---|---|---|
 | loop_fast | bench/loop_fast.py (command) running bench/loop_fast.sp | whole modulator, 32 MHz, 0.25 FS DC through 100 ohm, supply ramp, RST_N after the ramp, 32 settling and 256 measured cycles; then the blocks at the same corner (bench/model_blocks.sp, the core at delay 0.5, noise) and the model with the same input over 4096 cycles | bit_mean, int1_peak, int2_peak, power_mw, eld_frac, change_share, and the model's model_bit_mean, model_change_share and mean_gap (the difference of the two means) |
 | loop_slow | bench/loop_slow.sp | the same deck at 8 MHz, RATE low, a quarter of the bias | bit_mean, power_mw, change_share |
-| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 8-cycle pattern (1 1 0 0 0 1 0 1) that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct) |
+| core | bench/core.sp, bench/core_post.py | rdac, qcore, ccnet and the loop filter, with the comparator driven by a balanced 8-cycle pattern (1 1 0 0 0 1 0 1) that holds every kind of change; charge per cycle from charge meters on the DAC and compensation ports, over one whole pattern period | charge_err_pct (worse path), charge1/2_err_pct, and per path the mean signed charge of rising and falling changes, each split by whether the cycle before changed (charge1_rise_single_pct, charge1_rise_repeat_pct, charge1_fall_single_pct, charge1_fall_repeat_pct), and the DAC delay with each path's window against it (dac_delay_ns, window1_excess_ns, window2_excess_ns and their rising and falling parts) |
 | stab | bench/stab.sp | loop gain of each integrator by double injection at the op-amp inputs, both modes, dump open and closed; each CMFB loop broken at cmc by Tian's two injections, checked on a reference loop of known margin | pm1_fast, ugf1_fast_mhz, pm1_slow, pm2_min, pmcm_min, pmcm_reference |
 | qcore_charge | bench/qcore_charge.sp (signoff/qcore.toml) | the drawn core alone with ccnet, a real clock and reset, D driven half a period after CLK, rising in cycle 8 and falling in cycle 10, virtual grounds held at VCM through 200 ohm | charge1_err_pct (path 1, rising change, against 2 IB3 times the CLK to D delay), charge1_fall_err_pct, q1_fc, ib3_ua, td_ns |
 | noise | bench/noise.sp, bench/noise_post.py | .noise of the loop filter and DAC with the switches held, DC held by inductors across C1 and C2, 200 points a decade; the compensation core held in its charge window, its plate noise folded by the change spectrum of the ideal loop, and kT/C_C per change cycle | vn_fast_uv, vn_slow_uv and their parts (estimates) |
