@@ -190,8 +190,9 @@ transistors with a sine. Rows from P1 on come from later checks of the benches.
      - The part that grows with the delay was the source node's 110 fF riding
        up with the plate, so each path parks on one switch a side and the
        PMOS steering switches are narrower. The fixed part was the window's
-       own switching, so the delayed copy of the DAC edge is 0.25 ns slower
-       than the delayed CLK.
+       own switching, so the window outlasts the DAC delay (0.44 to 0.57 ns at
+       tt, from the xnor, the steering lines' closing edge and a 0.08 ns
+       offset of the twin chains, row P2).
      - core at every corner
    * - 20
      - CI cost about 240 CPU-minutes, and the machine that runs CI may have
@@ -292,9 +293,10 @@ transistors with a sine. Rows from P1 on come from later checks of the benches.
        nominal) before any circuit effect.
      - moderate
      - The model bench runs at every corner with every circuit effect in, from
-       the block runs at that corner. It meets 56 dB at every corner but one,
-       the fast mode at ss (55.92 dB, under 56 dB with each of noise seeds 1 to
-       8), and the capacitor trim held in reserve is not built.
+       the block runs at that corner. It meets 56 dB at every corner, with
+       56.71 dB at ss in the fast mode, and the capacitor trim held in reserve
+       is not built. With noise seeds 1 to 8 one seed of the fast mode at ff
+       reads 55.55 dB.
      - model sndr_fast and sndr_slow at every corner; make seeds (doc/seeds.md)
    * - D10
      - With a sine the transistors read under the model: each dump leaves C_C

@@ -24,7 +24,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 37f2866, in a clean
+The figures below come from one run of `.ci/run` on commit bdff12c, in a clean
 clone with an empty HOME (`signoff run signoff/qcore.toml` and
 `signoff run signoff/ctdsm.toml`).
 The quantizer and compensation core (qcore) is simulated from its extracted
@@ -41,16 +41,16 @@ with the pins, operating conditions, curves and known limitations.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
-| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.250 | 0.250 | extracted core | yes |
-| int1_peak | 0.6 V | 0.322 | 0.246 | 0.402 | extracted core | yes |
-| int2_peak | 0.6 V | 0.149 | 0.105 | 0.213 | extracted core | yes |
-| slow_mean | 0.22 to 0.28 FS | 0.250 |  |  | extracted core | yes |
-| power_fast | 6 mW | 4.74 |  |  | extracted core | yes |
-| power_slow | 1.6 mW | 1.21 |  |  | extracted core | yes |
-| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 5.42 | 6.33 | 7.98 | extracted core | no, 5 of 18 points |
-| charge_error_mismatch, fast mode, 8 samples, eld 0.1 and 0.5 | 5 % | 3.40 |  |  | extracted core | yes |
-| charge_error_eld60 (stretch) | 5 % | 2.36 | 101.0 | 2.83 | extracted core | no |
-| charge1_error (qcore alone, own row) | -1.5 to 6.5 % | 2.35 | 1.33 | 1.54 | extracted core | yes |
+| bit_mean (fast, 0.25 FS) | 0.22 to 0.28 FS | 0.242 | 0.250 | 0.242 | extracted core | yes |
+| int1_peak | 0.6 V | 0.319 | 0.249 | 0.412 | extracted core | yes |
+| int2_peak | 0.6 V | 0.147 | 0.105 | 0.213 | extracted core | yes |
+| slow_mean | 0.22 to 0.28 FS | 0.242 |  |  | extracted core | yes |
+| power_fast | 6 mW | 4.72 |  |  | extracted core | yes |
+| power_slow | 1.6 mW | 1.20 |  |  | extracted core | yes |
+| charge_error, worst of eld 0.1/0.3/0.5, both modes | 5 % | 4.42 | 4.53 | 6.95 | extracted core | no, 1 of 18 points |
+| charge_error_mismatch, fast mode, 8 samples, eld 0.1 and 0.5 | 5 % | 4.51 |  |  | extracted core | yes |
+| charge_error_eld60 (stretch) | 5 % | 2.98 | 87.2 | 2.48 | extracted core | no |
+| charge1_error (qcore alone, own row) | -1.5 to 6.5 % | 1.11 | 0.02 | 0.80 | extracted core | yes |
 | noise_fast (estimate) | 50 uV | 78.8 | 87.8 | 70.0 | schematic | no |
 | noise_slow (estimate) | 50 uV | 101.0 | 109.6 | 92.0 | schematic | no |
 | pm_int1 (fast) | 55 deg | 69.5 | 76.2 | 63.8 | schematic | yes |
@@ -58,55 +58,53 @@ with the pins, operating conditions, curves and known limitations.
 | pm_int1_slow | 55 deg | 60.5 | 65.2 | 57.7 | schematic | yes |
 | pm_int2 (worse mode) | 55 deg | 63.7 | 68.9 | 60.4 | schematic | yes |
 | pm_cmfb (worst loop, break at cmc) | 45 deg | 64.3 | 69.0 | 57.3 | schematic | yes |
-| sndr_fast, peak over level | 56 dB | 58.35 | 55.92 | 58.32 | model | no, ss |
-| sndr_slow, peak over level | 56 dB | 58.50 | 56.84 | 59.30 | model | yes |
-| sndr_fast_stretch | 59 dB | 58.35 | 55.92 | 58.32 | model | no |
-| sndr_slow_stretch | 59 dB | 58.50 | 56.84 | 59.30 | model | ff only |
-| model_gap (loop_fast.mean_gap) | 0.02 FS | 0.0083 | 0.0034 | 0.0004 | model against extracted core | yes |
+| sndr_fast, peak over level | 56 dB | 57.95 | 56.71 | 57.51 | model | yes |
+| sndr_slow, peak over level | 56 dB | 58.77 | 57.44 | 58.33 | model | yes |
+| sndr_fast_stretch | 59 dB | 57.95 | 56.71 | 57.51 | model | no |
+| sndr_slow_stretch | 59 dB | 58.77 | 57.44 | 58.33 | model | no |
+| model_gap (loop_fast.mean_gap) | 0.02 FS | 0.0093 | 0.0020 | 0.0082 | model against extracted core | yes |
 | logic_bench, failed checks | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 | logic_reset, unknown outputs | 0 | 0 | | | Icarus, kit-cell netlist | yes |
 
-pm_cmfb comes from the stability bench at each corner on the commit that broke
-the CMFB loops at cmc and added C_D to op-amp 1 (`signoff sim signoff/ctdsm.toml
-stab`). Each SNDR figure is the model's peak over six levels with noise seed 1.
-sndr_fast misses 56 dB at ss. Rerun with seeds 1 to 8 on the same block parameters
-(doc/seeds.md, `make seeds` on the model folders of the run above), the fast
-mode at ss stays under 56 dB with every seed (54.92 to 55.92 dB, median
-55.32 dB). Everywhere else the peak stays above 56 dB, and its lowest readings
-are 56.51 dB at ff in the fast mode and 56.84 dB at ss in the slow mode.
+Each SNDR figure is the model's peak over six levels with noise seed 1.
+Rerun with seeds 1 to 8 on the same block parameters (doc/seeds.md, `make seeds`
+on the model folders of the run above), one seed of the fast mode at ff falls
+under 56 dB (55.55 dB, seed 7). Everywhere else the peak stays above 56 dB, and
+its lowest readings are 56.35 dB at ss in the slow mode and 56.71 dB at ss in
+the fast mode, so the margin of both SNDR rows is under 1 dB at ss and ff.
 
 The whole modulator has also been run on transistors with a sine, outside CI
-(`make sndr`, doc/sndr_record.md, runs of commit 9008141, whose circuit is that
-of the run above). With a -3 dBFS sine at tt it reads 56.57 dB in the fast mode
+(`make sndr`, doc/sndr_record.md, runs of commit 9008141, before the twin window
+chains and C_D, and not run since). With a -3 dBFS sine at tt it reads 56.57 dB in the fast mode
 and 53.21 dB in the slow mode, pooled over its tones, so the slow mode fails
 56 dB at that level. One record of 2048 decisions scatters by about 1 to 2 dB.
 The model on the same records reads 55.97 +- 0.99 dB and 55.18 +- 1.53 dB over
 noise seeds 1 to 8.
 
 bit_mean_tt, the same figure held at tt alone, reads 0.242. The drawn core passes
-KLayout's and Magic's DRC and matches ip/qcore.spice in LVS. It is 574.5 x
-55.8 um (32,069 um2) with 2.83 pF of extracted wiring capacitance. Both planted
-faults of signoff/qcore.toml are caught by its row: path 1's charge current at IB3 instead of 2 IB3 reads -48.7 to -49.6 %,
-and the layout fault (the via2 of one path 1 sink unit left out) -2.6 to -3.9 %.
+KLayout's and Magic's DRC and matches ip/qcore.spice in LVS. It is 557.9 x
+55.1 um (30,753 um2) with 2.81 pF of extracted wiring capacitance. Both planted
+faults of signoff/qcore.toml are caught by its row: path 1's charge current at
+IB3 instead of 2 IB3 reads -49.2 to -50.2 %, and the layout fault (the via2 of
+one path 1 sink unit left out) -3.8 to -5.2 %.
 
 The core testbench also prints, per path, the mean charge of each kind of change
-cycle. At tt and at two of the missed points they read as follows (percent of
+cycle. At tt, at ss and at the missed point they read as follows (percent of
 the NRZ charge, same run).
 
 | Point, path | Rise, single | Rise, after a change | Fall, single | Fall, after a change |
 |---|---|---|---|---|
-| tt, delay 0.5, fast, path 1 | 99.99 | 99.82 | -99.82 | -99.83 |
-| tt, delay 0.5, fast, path 2 | 101.15 | 100.25 | -99.93 | -99.81 |
-| ss, delay 0.1, fast, path 1 | 105.06 | 104.94 | -106.33 | -106.15 |
-| ff, delay 0.5, slow, path 2 | 107.98 | 107.32 | -106.38 | -105.49 |
+| tt, delay 0.5, fast, path 1 | 98.81 | 98.65 | -98.70 | -98.78 |
+| tt, delay 0.5, fast, path 2 | 100.47 | 99.74 | -99.32 | -99.24 |
+| ss, delay 0.1, fast, path 1 | 102.63 | 102.58 | -103.06 | -102.97 |
+| ff, delay 0.5, slow, path 2 | 106.95 | 106.60 | -105.38 | -104.40 |
 
-Charge_error misses at five of its eighteen points: the fast mode at ss, delays
-0.1 and 0.3 (6.33 and 5.67 %, path 1, whose window outlasts the DAC delay at
-ss), and the slow mode on path 2 at tt, delay 0.5 (5.42 %), and at ff, delays
-0.3 and 0.5 (5.87 and 7.98 %). doc/failures.md and the attempt records give the
-terms that are left. At a delay of 0.6 of a period (stretch) the compensation
-holds at tt and ff but breaks down at ss, where the delay chains push the window
-past the falling clock edge.
+Charge_error misses at one of its eighteen points: the slow mode on path 2 at
+ff, delay 0.5 (6.95 %), where path 2 puts back too much, more with the delay.
+The fast mode at ss reads 4.53, 2.33 and 3.72 % at delays 0.1, 0.3 and 0.5.
+doc/failures.md and the attempt records give the terms that are left. At a delay
+of 0.6 of a period (stretch) the compensation holds at tt and ff but breaks down
+at ss, where the delay chains push the window past the falling clock edge.
 
 ## How it works
 
@@ -189,8 +187,13 @@ CK_C stays high for about 0.9 ns after CLK rises.
 | DMP | T or (TR and not CLK) |
 | CLR | (CLK and CK_C and not T) or (not CK_B and not CLKD and not TR and not T) |
 
-The DLD chain is about 0.25 ns slower than the CLKD chain at tt. That lengthens the
-window by the charge that its own switching and the cleared residue would otherwise
+The DLD and CLKD chains are twins, with the same cells, the same MIMs and the
+clock taps' own gates as stand-in loads on the D taps, so their delays track over
+corners. Only the two middle D taps carry slightly larger MIMs (2.55 um against
+2 um), about 0.08 ns at tt and 0.18 ns at ss. With the xnor and the steering
+lines' closing edge, path 1's window outlasts the DAC delay by 0.44 to 0.57 ns at
+tt and 0.77 to 0.84 ns at ss, the same at every delay. That excess returns the
+charge that the window's own switching and the cleared residue would otherwise
 cost. Because T is part of CLR, CLR stays low during reset with D high, while DMP
 is on.
 
@@ -220,7 +223,7 @@ Each port is labelled on its met3 track.
 | StrongARM input pair and cross-coupled pairs | each device split in two halves, placed ABBA |
 | Dump and clear switches of both plates | mirror order within their groups |
 | Plates and dump ends | each pair (ca and cb, da and db) on neighbouring tracks of equal length with an empty track on either side |
-| CLK and D delay chains | interleaved stage by stage, each MIM load placed over its own inverter, the D chain's stand-in loads beside the clear gates on the CLK taps |
+| CLK and D delay chains | twins interleaved stage by stage, each MIM load placed over its own inverter, the D chain's stand-in gates (an o41ai_1 and a nand3_1, as on the CLK taps) beside the clear gates |
 | Digital ground | the latch and the standard-cell row sit on their own substrate region (81/53), tied to VSSD |
 
 signoff/qcore.toml signs the drawn core off on its own. It runs KLayout's and
@@ -415,17 +418,18 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL or when either configuration gives no verdict.
 
-`.ci/run` took 21.6 minutes of wall time (1298 s) and 123.3 CPU-minutes on an
-otherwise idle 8-core machine on commit 37f2866, in a clone under /tmp with an
-empty HOME, within the 180 CPU-minutes of this stage. On a CI machine with two
-cores that is at least 62 minutes of wall time, within its 120. The qcore
-configuration (extraction, DRC, LVS, three runs of its bench and two planted
-faults) takes about 2 minutes of wall time. From the run folders' file times, the
-loop benches took 10.0 to 12.2 minutes each (loop_fast at three corners with its
-blocks and model, loop_slow at tt), the 37 core runs 0.8 to 1.9 minutes each, the
-model bench 3.8 to 4.3 minutes a corner, and the planted faults of ctdsm 257 s.
-The speed of this machine scatters from day to day, and earlier runs of the same
-loop decks took up to twice as long, which would put a run over 180 CPU-minutes.
+`.ci/run` took 26.9 minutes of wall time (1612 s) and 143.8 CPU-minutes on an
+8-core machine on commit bdff12c, in a clone under /tmp with an empty HOME,
+within the 180 CPU-minutes of this stage. Another CI run and one loop deck ran
+beside it for most of that time. On a CI machine with two cores that is at least
+72 minutes of wall time, within its 120. The qcore configuration (extraction,
+DRC, LVS, three runs of its bench and two planted faults) takes about 2 minutes
+of wall time. From the run folders' file times, the loop benches took 13.1 to
+15.5 minutes each (loop_fast at three corners with its blocks and model,
+loop_slow at tt), the 37 core runs 1.1 to 2.5 minutes each, the model bench 4.8
+to 5.6 minutes a corner, and the planted faults of ctdsm 317 s. The speed of this
+machine scatters from day to day, and earlier runs of the same loop decks took up
+to twice as long on an idle machine, which would put a run over 180 CPU-minutes.
 The lock check was not applicable in that clone, which had no ../shared/lock
 beside it.
 
@@ -441,16 +445,16 @@ core points include it, and path 1 reads within 2.3 % there.
 
 ## Open items
 
-signoff/pending is the list. In short: charge_error misses at five of its
-eighteen points on the extracted core; sndr_fast misses 56 dB at ss in the model
-(55.92 dB); the noise estimate, corrected after the design review (the
+signoff/pending is the list. In short: charge_error misses at one of its
+eighteen points on the extracted core (ff, slow mode, delay 0.5); the noise
+estimate, corrected after the design review (the
 compensation's plate noise folded by the spectrum of the change sequence, kT/C_C
 per change cycle), misses 50 uV by a factor of about 1.5 in the fast mode and 2
 in the slow mode. CI fits its 180 CPU-minutes on the run above, with less margin
 on a slower day of this machine (see Running it).
 
-SNDR on transistors. With a -3 dBFS sine at tt (doc/sndr_record.md) the whole
-modulator reads 56.57 dB in the fast mode and 53.21 dB in the slow mode, pooled
+SNDR on transistors. With a -3 dBFS sine at tt (doc/sndr_record.md, runs of
+commit 9008141, before the twin window chains and C_D) the whole modulator reads 56.57 dB in the fast mode and 53.21 dB in the slow mode, pooled
 over its tones, so the slow mode fails 56 dB at that level. One record of 2048
 decisions scatters by about 1 to 2 dB.
 

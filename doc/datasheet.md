@@ -13,10 +13,10 @@ virtual grounds once the new decision arrives.
 
 Every figure in this datasheet comes from one run of the project's CI
 (`.ci/run`, which runs `signoff run signoff/qcore.toml` and
-`signoff run signoff/ctdsm.toml`) on commit 37f2866, in a clean clone, unless its
+`signoff run signoff/ctdsm.toml`) on commit bdff12c, in a clean clone, unless its
 line names another run. That run's verdicts were SIGNOFF PASS for the core
-(qcore) and SIGNOFF OPEN for the modulator: four rows are not met
-(charge_error, sndr_fast, noise_fast and noise_slow), and they are listed under
+(qcore) and SIGNOFF OPEN for the modulator: three rows are not met
+(charge_error, noise_fast and noise_slow), and they are listed under
 Known limitations. Only SIGNOFF PASS is signed off.
 
 ## Block diagram
@@ -82,20 +82,20 @@ process corner.
 | Row | Limit | Worst figure | At | Source | Met |
 |---|---|---|---|---|---|
 | bit_mean, fast mode, 0.25 FS DC | 0.22 to 0.28 FS | 0.2422 | tt | transistors | yes |
-| int1_swing, first integrator peak | at most 0.6 V | 0.402 V | ff | transistors | yes |
+| int1_swing, first integrator peak | at most 0.6 V | 0.412 V | ff | transistors | yes |
 | int2_swing, second integrator peak | at most 0.6 V | 0.213 V | ff | transistors | yes |
-| slow_mean, slow mode, 0.25 FS DC | 0.22 to 0.28 FS | 0.2500 | tt only | transistors | yes |
-| power_fast | at most 6 mW | 4.74 mW | tt only | transistors | yes |
-| power_slow | at most 1.6 mW | 1.21 mW | tt only | transistors | yes |
-| charge_error, delays 0.1, 0.3, 0.5, both modes | at most 5 % | 7.98 % | ff, delay 0.5, slow | extracted core | **no**, 5 of 18 points |
-| charge_error_mismatch, fast mode, 8 samples, delays 0.1 and 0.5 | at most 5 % | 3.40 % | tt, delay 0.1 | extracted core | yes |
-| charge_error_eld60, delay 0.6 (stretch) | at most 5 % | 101.0 % | ss | extracted core | no (stretch) |
-| charge1_error, path 1 alone | -1.5 to 6.5 % | 1.33 % | ss | extracted core | yes |
-| sndr_fast, peak over level | at least 56 dB | 55.92 dB | ss | model | **no** |
-| sndr_slow, peak over level | at least 56 dB | 56.84 dB | ss | model | yes |
-| sndr_fast_stretch | at least 59 dB | 55.92 dB | ss | model | no (stretch; 58.35 at tt) |
-| sndr_slow_stretch | at least 59 dB | 56.84 dB | ss | model | no (stretch; 59.30 at ff) |
-| model_gap, bitstream means of model and transistors | at most 0.02 FS | 0.0083 FS | tt | model and transistors | yes |
+| slow_mean, slow mode, 0.25 FS DC | 0.22 to 0.28 FS | 0.2422 | tt only | transistors | yes |
+| power_fast | at most 6 mW | 4.72 mW | tt only | transistors | yes |
+| power_slow | at most 1.6 mW | 1.20 mW | tt only | transistors | yes |
+| charge_error, delays 0.1, 0.3, 0.5, both modes | at most 5 % | 6.95 % | ff, delay 0.5, slow | extracted core | **no**, 1 of 18 points |
+| charge_error_mismatch, fast mode, 8 samples, delays 0.1 and 0.5 | at most 5 % | 4.51 % | tt, delay 0.1 | extracted core | yes |
+| charge_error_eld60, delay 0.6 (stretch) | at most 5 % | 87.2 % | ss | extracted core | no (stretch) |
+| charge1_error, path 1 alone | -1.5 to 6.5 % | 0.02 % | ss | extracted core | yes |
+| sndr_fast, peak over level | at least 56 dB | 56.71 dB | ss | model | yes |
+| sndr_slow, peak over level | at least 56 dB | 57.44 dB | ss | model | yes |
+| sndr_fast_stretch | at least 59 dB | 56.71 dB | ss | model | no (stretch; 57.95 at tt) |
+| sndr_slow_stretch | at least 59 dB | 57.44 dB | ss | model | no (stretch; 58.77 at tt) |
+| model_gap, bitstream means of model and transistors | at most 0.02 FS | 0.0093 FS | tt | model and transistors | yes |
 | noise_fast, input-referred, 1 kHz to 500 kHz | at most 50 uV | 87.8 uV | ss, 85 C | schematic (estimate) | **no** |
 | noise_slow, input-referred, 1 kHz to 125 kHz | at most 50 uV | 109.6 uV | ss, 85 C | schematic (estimate) | **no** |
 | pm_int1, fast mode | at least 55 deg | 63.8 deg | ff | schematic | yes |
@@ -110,30 +110,28 @@ Figures at each corner:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| bit_mean (FS) | 0.2422 | 0.2500 | 0.2501 |
-| int1_swing, int2_swing (V) | 0.322, 0.149 | 0.246, 0.105 | 0.402, 0.213 |
-| charge_error, worst point (%) | 5.42 (slow, 0.5) | 6.33 (fast, 0.1) | 7.98 (slow, 0.5) |
-| charge_error_eld60 (%) | 2.36 | 101.0 | 2.83 |
-| charge1_error (%) | 2.35 | 1.33 | 1.54 |
-| sndr_fast, sndr_slow (dB) | 58.35, 58.50 | 55.92, 56.84 | 58.32, 59.30 |
-| model_gap (FS) | 0.0083 | 0.0034 | 0.0004 |
+| bit_mean (FS) | 0.2422 | 0.2500 | 0.2423 |
+| int1_swing, int2_swing (V) | 0.319, 0.147 | 0.249, 0.105 | 0.412, 0.213 |
+| charge_error, worst point (%) | 4.42 (slow, 0.5) | 4.53 (fast, 0.1) | 6.95 (slow, 0.5) |
+| charge_error_eld60 (%) | 2.98 | 87.2 | 2.48 |
+| charge1_error (%) | 1.11 | 0.02 | 0.80 |
+| sndr_fast, sndr_slow (dB) | 57.95, 58.77 | 56.71, 57.44 | 57.51, 58.33 |
+| model_gap (FS) | 0.0093 | 0.0020 | 0.0082 |
 | noise_fast, noise_slow at 85 C (uV) | 78.8, 101.0 | 87.8, 109.6 | 70.0, 92.0 |
 | pm_int1, ugf_int1 | 69.5 deg, 159.0 MHz | 76.2 deg, 184.7 MHz | 63.8 deg, 145.8 MHz |
 | pm_int1_slow, pm_int2, pm_cmfb (deg) | 60.5, 63.7, 64.3 | 65.2, 68.9, 69.0 | 57.7, 60.4, 57.3 |
 
-pm_cmfb comes from the stability bench at each corner on the commit that broke
-the CMFB loops at cmc and added C_D to op-amp 1.
-
-Both SNDR rows peak at -2 dBFS input at every corner, except the fast mode at ss,
-which peaks at -3 dBFS. The model runs six levels from -6 to -1 dBFS, 1 dB apart,
-each one record of 2^14 decisions with a fixed noise seed. Beside the transistor
-loop at 0.25 FS the model changes its decision in 0.602, 0.672 and 0.537 of its
-cycles (tt, ss, ff) where the transistor loop changes in 0.620, 0.627 and 0.510.
+Both SNDR rows peak at -2 dBFS input at tt, at -3 dBFS at ss, and at -1 dBFS
+(fast mode) and -2 dBFS (slow mode) at ff. The model runs six levels from -6 to
+-1 dBFS, 1 dB apart, each one record of 2^14 decisions with a fixed noise seed.
+Beside the transistor loop at 0.25 FS the model changes its decision in 0.596,
+0.678 and 0.534 of its cycles (tt, ss, ff) where the transistor loop changes in
+0.549, 0.635 and 0.522.
 
 Planted faults, each a patch applied to a copy by signoff, all caught in the same
-run: path 1's charge current at IB3 instead of 2 IB3 (charge1_error -48.7 to
--49.6 %), one path 1 charge unit's via left out of the layout (-2.6 to -3.9 %),
-path 2's charge source at one unit (sndr_slow 51.9 to 53.9 dB) and the control
+run: path 1's charge current at IB3 instead of 2 IB3 (charge1_error -49.2 to
+-50.2 %), one path 1 charge unit's via left out of the layout (-3.8 to -5.2 %),
+path 2's charge source at one unit (sndr_slow 51.6 to 53.3 dB) and the control
 generator's TR latch open in the wrong clock phase (logic_bench 3374 failed
 checks).
 
@@ -184,31 +182,27 @@ to 0.6 of a period.
   quantization noise of a second-order 1-bit loop at OSR 32, not by this noise
   (a -3 dBFS tone is 75 dB above 87.8 uV rms); the model includes the estimate as
   seeded input-referred samples.
-- **Charge error.** The compensation's charge error misses 5 % at five of
-  eighteen points: ss, fast mode, delays 0.1 and 0.3 (6.33 and 5.67 %); tt,
-  slow mode, delay 0.5 (5.42 %); ff, slow mode, delays 0.3 and 0.5 (5.87 and
-  7.98 %). Path 1 runs 5 to 6 % high at ss in the fast mode, because its charge
-  window outlasts the DAC delay there. Path 2 runs high in the slow mode at ff
-  and tt, more with the delay. With mismatch, the slow mode also fails at
-  delay 0.5.
+- **Charge error.** The compensation's charge error misses 5 % at one of
+  eighteen points: ff, slow mode, delay 0.5 (6.95 %), where path 2 puts back
+  too much, more with the delay (4.85 % at delay 0.3). The fast mode at ss reads
+  4.53, 2.33 and 3.72 % at delays 0.1, 0.3 and 0.5. With mismatch, the slow mode
+  also fails at tt, delay 0.5, in 2 of 8 fixed-seed samples (worst 5.90 %,
+  `signoff sim signoff/ctdsm.toml core --corner tt --samples 8 --at eld=0.5
+  --at rate=0` on bdff12c, outside CI).
 - **Loop delay above half a period.** At 0.6 of a period (a stretch row) the
   compensation holds at tt and ff but breaks down at ss, where the delay chains
   push the window past the falling clock edge. Keep the delay at 0.5 of a period
   or less.
-- **Late charge at ss.** At ss the D chain with the replica driver is about 1.9 ns
-  slower than the CLK chain, so the dump of a change cycle is still on after the
-  next rising edge and a few percent of its charge arrives in the next cycle. The
-  charge is delivered, not lost; the model carries it as a late part of each
-  change.
+- **Late charge at ss.** At ss the dump of a change cycle is still on after the
+  next rising edge, and a few percent of its charge arrives in the next cycle
+  (1.5 to 2.3 % on path 1 and 3.2 to 3.9 % on path 2 in the fast mode). The charge is delivered, not lost; the model carries it as a
+  late part of each change.
 - **Model estimates.** Two model parameters are estimates, not simulations: the
   dump's time constant (2.9 ns) and the comparator's offset (10 mV, a bound on its
   mismatch). The integrators' clip is taken as VDD - 0.5 V.
-- **SNDR in the fast mode at ss.** sndr_fast reads 55.92 dB at ss against 56 dB
-  in the model, so it fails there. The model carries the charge that C_C keeps
-  at the first virtual ground after each dump, and at ss path 1's gains read 0.5
-  and 2 % high, with late parts near 3 %.
 - **SNDR on transistors.** With a -3 dBFS sine at tt (doc/sndr_record.md, runs of
-  commit 9008141, whose circuit is the one above) the whole modulator reads
+  commit 9008141, before the twin window chains and C_D, and not run since) the
+  whole modulator reads
   56.57 dB in the fast mode and 53.21 dB in the slow mode, pooled over its tones,
   so the slow mode fails 56 dB at that level. One record of 2048 decisions
   scatters by about 1 to 2 dB. The model on the same records reads
@@ -216,13 +210,14 @@ to 0.6 of a period.
 - **SNDR margin.** Each SNDR figure is the peak over six levels of one record of
   2^14 decisions with noise seed 1. With seeds 1 to 8 on the same block
   parameters (doc/seeds.md, `make seeds` on the model folders of the CI run named
-  above) the fast mode at ss stays under 56 dB with every seed (54.92 to
-  55.92 dB). Everywhere else the peak stays above 56 dB, and its lowest readings
-  are 56.51 dB (ff, fast mode, seed 6) and 56.84 dB (ss, slow mode, seed 1), so
-  the 56 dB rows hold there with under 1 dB to spare. The stretch rows (59 dB)
-  are met by 1 of 8 seeds at tt in either mode and 2 of 8 at ff in the slow
-  mode, and by none at ss or at ff in the fast mode. A single level of one record
-  can differ by up to 4.0 dB from its neighbour 0.5 dB away (doc/sweeps.md, tt).
+  above) one seed of the fast mode at ff falls under 56 dB (55.55 dB, seed 7).
+  Everywhere else the peak stays above 56 dB, and its lowest readings are
+  56.35 dB (ss, slow mode, seed 6) and 56.71 dB (ss, fast mode, seed 1), so the
+  56 dB rows hold at ss and ff with under 1 dB to spare. The stretch rows
+  (59 dB) are met by 1 of 8 seeds at tt in the fast mode, 4 of 8 at tt and 3 of
+  8 at ff in the slow mode, and by none at ss or at ff in the fast mode. A single
+  level of one record can differ by up to 3.6 dB from its neighbour 0.5 dB away
+  (doc/sweeps.md, tt).
 - **Slow-mode DAC edge.** In the slow mode the DAC current edge comes about 1.3 ns
   before its gate driver crosses mid-supply, through the drain junction of the
   bank's rate switch. The slow-mode core figures include it.

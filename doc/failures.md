@@ -497,4 +497,8 @@ the window it had at ss. The excess is now 0.77 to 0.84 ns at ss and 0.44 to
 0.57 ns at tt on path 1, and the core testbench prints it at every point as the
 window figures. What is left at ss is the fall of path 1's charge with the
 delay, about 7 % from 0.1 to 0.5 in a change after a change, so delay 0.5 reads
-3.90 % there where it read 2.71 %.
+more there than before (3.90 % where it read 2.71 %, on the core alone). With
+C_D in op-amp 1's CMFB as well, the CI run of bdff12c reads 4.53, 2.33 and
+3.72 % at ss in the fast mode, and charge_error misses only at ff, slow mode,
+delay 0.5 (6.95 %). The mismatch row's worst sample rose from 3.40 to 4.51 %
+(tt, delay 0.1, path 2).
