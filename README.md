@@ -431,7 +431,9 @@ to 5.6 minutes a corner, and the planted faults of ctdsm 317 s. The speed of thi
 machine scatters from day to day, and earlier runs of the same loop decks took up
 to twice as long on an idle machine, which would put a run over 180 CPU-minutes.
 The lock check was not applicable in that clone, which had no ../shared/lock
-beside it.
+beside it. A second clean run on commit 273989e, which changed only documents
+and signoff/pending since, gave the same verdicts and every figure equal on an
+otherwise idle machine, in 22.5 minutes (1350 s) and 125.1 CPU-minutes.
 
 ## Known behaviour
 
