@@ -100,7 +100,7 @@ def assemble(deck, env, params):
     parts = [lines[0], f".include {env['header']}", f".include {env['netlist']}", kit_cells(used, have)]
     if overrides:
         parts.append(f".param {overrides}")
-    parts += [flat_probes(line, netlist) for line in body]
+    parts.append(flat_probes("\n".join(body), netlist))
     if overrides:
         parts.append(f".param {overrides}")
     parts.append(".end")

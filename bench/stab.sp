@@ -118,7 +118,7 @@ XCsd vg1p_slowdump vg1n_slowdump vg2p_slowdump vg2n_slowdump vcm 0 ccdump
 * Reference loop for the CMFB probe: two poles at 10 kHz and 10 MHz, a DC
 * gain of 1000, a 10 k driver into a 10 k load with 1 pF, so that both sides of
 * the break load each other
-.subckt cmreference c1v c1i c2v c2i
+.subckt cmreference c1v c1i
 G1 0 n1 cmcl1 0 1m
 R1 n1 0 1k
 C1 n1 0 15.915n
@@ -131,13 +131,8 @@ Ec1 cmcl1 cmcd1 c1v 0 1
 Gc1 0 cmcl1 c1i 0 1
 Ri cmcl1 0 10k
 Ci cmcl1 0 1p
-* the second drive pair sees a plain resistor
-Ec2 cmcl2 cmcd2 c2v 0 1
-Gc2 0 cmcl2 c2i 0 1
-Rl2 cmcl2 0 1k
-Rd2 cmcd2 0 1k
 .ends cmreference
-Xreference c1v c1i c2v c2i cmreference
+Xreference c1v c1i cmreference
 
 .control
 set num_threads=1
@@ -186,10 +181,14 @@ end
 * T = -1/(1 - 1/(2 (Ix1 Vx2 - Vx1 Ix2) + Vx1 + Ix2)).
 * The reference loop takes the same drives and must read its known margin.
 foreach k 1 2
+  set cmloops = ( $copies )
+  if $k = 1
+    set cmloops = ( $copies reference )
+  end
   alter @vc{$k}v[acmag]=1
   ac dec 40 1e3 5e9
   alter @vc{$k}v[acmag]=0
-  foreach c $copies reference
+  foreach c $cmloops
     let vx_{$c} = v(x{$c}.cmcl{$k})
     let ix_{$c} = i(e.x{$c}.ec{$k})
   end
@@ -197,10 +196,7 @@ foreach k 1 2
   alter @vc{$k}i[acmag]=1
   ac dec 40 1e3 5e9
   alter @vc{$k}i[acmag]=0
-  set cmloops = ( $copies )
-  if $k = 1
-    set cmloops = ( $copies reference )
-  end
+  let nloop = 0
   foreach c $cmloops
     let vx1 = {$vrun}.vx_{$c}
     let ix1 = {$vrun}.ix_{$c}
@@ -215,13 +211,18 @@ foreach k 1 2
     meas ac phu find loopph at=$&fu
     let pm = 180 - abs(phu)
     let mhz = fu/1e6
-    set pmc = ( $pmc $&pm )
-    set ugfc = ( $ugfc $&mhz )
+    if nloop < 4
+      set pmc = ( $pmc $&pm )
+      set ugfc = ( $ugfc $&mhz )
+    else
+      set pmref = $&pm
+      set ugfref = $&mhz
+    end
+    let nloop = nloop + 1
   end
 end
 
-* The reference loop is the fifth of the first op-amp's list. Its known
-* margin comes from its transfer function.
+* The reference loop's known margin comes from its transfer function.
 let known = 1e3/((1 + j(frequency)/1e4)*(1 + j(frequency)/1e7))*10e3/(10e3 + 10e3 + j(2*pi*frequency)*10e3*10e3*1e-12)
 let knownmag = mag(known)
 let knownph = 180/pi*ph(known)
@@ -230,20 +231,8 @@ let phk = -1000
 meas ac fk when knownmag=1 fall=last
 meas ac phk find knownph at=$&fk
 let pmk = 180 - abs(phk)
-let cmpm = vector(9)
-let cmugf = vector(9)
-let n = 0
-foreach x $pmc
-  let cmpm[n] = $x
-  let n = n + 1
-end
-let n = 0
-foreach x $ugfc
-  let cmugf[n] = $x
-  let n = n + 1
-end
-let pmr = cmpm[4]
-let ugfr = cmugf[4]
+let pmr = $pmref
+let ugfr = $ugfref
 let miss = abs(pmr - pmk)
 echo "pmcm_reference = $&pmr"
 echo "pmcm_reference_known = $&pmk"
@@ -259,8 +248,6 @@ if miss > 0.2
   echo "Error: the CMFB probe misreads the reference loop"
   quit 1
 end
-set pmc = ( $pmc[1-4] $pmc[6-9] )
-set ugfc = ( $ugfc[1-4] $ugfc[6-9] )
 
 * A failed measure leaves its sentinel, and the run stops rather than print it.
 let pm = vector(16)

@@ -63,10 +63,11 @@ def read_wrdata(path):
     return {name.lower(): table[:, k] for k, name in enumerate(header)}
 
 
-def rising_edges(time, volts, threshold):
-    """Times where the waveform rises through the threshold, linearly interpolated."""
+def crossings(time, volts, threshold, falling=False):
+    """Times where the waveform rises (or falls) through the threshold, linearly interpolated."""
     above = volts >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    step = above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:]
+    index = np.nonzero(step)[0]
     frac = (threshold - volts[index]) / (volts[index + 1] - volts[index])
     return time[index] + frac * (time[index + 1] - time[index])
 
@@ -143,7 +144,7 @@ def measured_cycles(waves, start, pattern=None):
     if swing < 0.5:
         raise MeasurementError("the clock does not switch")
     threshold = np.min(clock) + swing / 2
-    edges = rising_edges(time, clock, threshold)
+    edges = crossings(time, clock, threshold)
     if len(edges) < 3:
         raise MeasurementError(f"only {len(edges)} clock edges in the record")
     first = int(np.count_nonzero(edges <= (start - 0.5) * np.median(np.diff(edges))))
@@ -191,20 +192,12 @@ WINDOW_LINES = {1: {"rise": "chp1", "fall": "chn1"}, 2: {"rise": "chp2", "fall":
 DAC_EDGE = "dac_edge"
 
 
-def first_crossing(time, volts, threshold, begin, end, falling):
-    """Time of the first crossing in one direction inside [begin, end), or None."""
-    inside = np.nonzero((time >= begin) & (time < end))[0]
-    if len(inside) < 2:
-        return None
-    index = inside[:-1]
-    above = volts[index] >= threshold
-    after = volts[index + 1] >= threshold
-    hits = index[above & ~after] if falling else index[~above & after]
-    if len(hits) == 0:
-        return None
-    k = hits[0]
-    frac = (threshold - volts[k]) / (volts[k + 1] - volts[k])
-    return time[k] + frac * (time[k + 1] - time[k])
+def first_in(times, begin, end):
+    """The first of the sorted times inside [begin, end), or None."""
+    k = np.searchsorted(times, begin)
+    if k < len(times) and times[k] < end:
+        return times[k]
+    return None
 
 
 def window_figures(waves, start, pattern=None):
@@ -227,24 +220,27 @@ def window_figures(waves, start, pattern=None):
     if not change.any():
         raise MeasurementError("no cycle in which the decision changed")
 
+    # crossings of every line, each direction: [rises, falls]
+    lines = {name: [crossings(time, waves[name], threshold, falling) for falling in (False, True)]
+             for name in names}
+
     delays = []
     windows = {(number, direction): [] for number in WINDOW_LINES for direction in ("rise", "fall")}
     for index in np.nonzero(change)[0]:
         begin, end = edges[index], edges[index + 1]
-        dac = waves[DAC_EDGE]
-        edge = [first_crossing(time, dac, threshold, begin, end, falling) for falling in (False, True)]
+        edge = [first_in(times, begin, end) for times in lines[DAC_EDGE]]
         edge = [value for value in edge if value is not None]
         if not edge:
             raise MeasurementError(f"no DAC edge in the change cycle at {begin * 1e9:.2f} ns")
         delay = min(edge) - begin
         direction = "rise" if decision[index] > 0 else "fall"
-        for number, lines in WINDOW_LINES.items():
-            volts = waves[lines[direction]]
-            on = first_crossing(time, volts, threshold, begin, end, True)
-            off = None if on is None else first_crossing(time, volts, threshold, on, end, False)
+        for number, line_of in WINDOW_LINES.items():
+            rises, falls = lines[line_of[direction]]
+            on = first_in(falls, begin, end)
+            off = None if on is None else first_in(rises, on, end)
             if on is None or off is None:
                 raise MeasurementError(
-                    f"path {number} has no whole window on {lines[direction]} in the change cycle "
+                    f"path {number} has no whole window on {line_of[direction]} in the change cycle "
                     f"at {begin * 1e9:.2f} ns")
             windows[(number, direction)].append((off - on, off - on - delay))
         delays.append(delay)

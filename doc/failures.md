@@ -502,3 +502,22 @@ C_D in op-amp 1's CMFB as well, the CI run of bdff12c reads 4.53, 2.33 and
 3.72 % at ss in the fast mode, and charge_error misses only at ff, slow mode,
 delay 0.5 (6.95 %). The mismatch row's worst sample rose from 3.40 to 4.51 %
 (tt, delay 0.1, path 2).
+
+## Window probes lost in the command benches
+
+The core deck saves path 1's and path 2's steering lines as v(xq.xsw.chp_low).
+signoff rewrites such probes for its own decks, so the core bench ran, but the
+model and loop_fast benches assemble the same deck through bench/runner.py with
+the extracted qcore flat, where the net is named xsw_chp_low, and the model
+bench stopped at every corner. The runner now rewrites a dotted probe to the
+joined name wherever the netlist holds it.
+
+## Slow loop trim with a late DAC edge
+
+The CI run of 8c63a5d (C_D in op-amp 1's CMFB, before the twin window chains)
+stopped loop_slow at tt with the loop delay at 0.344 of a period. In the third
+trim window one DAC edge came 0.96 of a period after the clock edge before it,
+and the trim paired it with that clock, so the mean delay it trimmed to was
+wrong. The same deck without C_D trimmed to 0.498, and on bdff12c it trims to
+0.492. The trim still pairs each DAC edge with the clock edge before it, so a
+very late decision in one of its windows can throw it off again.
