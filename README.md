@@ -24,7 +24,7 @@ compensation puts back the feedback charge that the late DAC edge loses.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit bdff12c, in a clean
+The figures below come from one run of `.ci/run` on commit 65a33d0, in a clean
 clone with an empty HOME (`signoff run signoff/qcore.toml` and
 `signoff run signoff/ctdsm.toml`).
 The quantizer and compensation core (qcore) is simulated from its extracted
@@ -68,8 +68,8 @@ with the pins, operating conditions, curves and known limitations.
 
 Each SNDR figure is the model's peak over six levels with noise seed 1.
 Rerun with seeds 1 to 8 on the same block parameters (doc/seeds.md, `make seeds`
-on the model folders of the run above), one seed of the fast mode at ff falls
-under 56 dB (55.55 dB, seed 7). Everywhere else the peak stays above 56 dB, and
+on the model folders of the CI run of bdff12c, whose figures are the same), one
+seed of the fast mode at ff falls under 56 dB (55.55 dB, seed 7). Everywhere else the peak stays above 56 dB, and
 its lowest readings are 56.35 dB at ss in the slow mode and 56.71 dB at ss in
 the fast mode, so the margin of both SNDR rows is under 1 dB at ss and ff.
 
@@ -418,22 +418,18 @@ place where an unmet limit or a part not built yet is written down. CI
 signoff/pending, its wall time and the CPU time of all its runs, and fails on
 SIGNOFF FAIL or when either configuration gives no verdict.
 
-`.ci/run` took 26.9 minutes of wall time (1612 s) and 143.8 CPU-minutes on an
-8-core machine on commit bdff12c, in a clone under /tmp with an empty HOME,
-within the 180 CPU-minutes of this stage. Another CI run and one loop deck ran
-beside it for most of that time. On a CI machine with two cores that is at least
-72 minutes of wall time, within its 120. The qcore configuration (extraction,
-DRC, LVS, three runs of its bench and two planted faults) takes about 2 minutes
-of wall time. From the run folders' file times, the loop benches took 13.1 to
-15.5 minutes each (loop_fast at three corners with its blocks and model,
-loop_slow at tt), the 37 core runs 1.1 to 2.5 minutes each, the model bench 4.8
-to 5.6 minutes a corner, and the planted faults of ctdsm 317 s. The speed of this
-machine scatters from day to day, and earlier runs of the same loop decks took up
-to twice as long on an idle machine, which would put a run over 180 CPU-minutes.
-The lock check was not applicable in that clone, which had no ../shared/lock
-beside it. A second clean run on commit 273989e, which changed only documents
-and signoff/pending since, gave the same verdicts and every figure equal on an
-otherwise idle machine, in 22.5 minutes (1350 s) and 125.1 CPU-minutes.
+`.ci/run` took 23.7 minutes of wall time (1422 s) and 139.4 CPU-minutes on an
+otherwise idle 8-core machine on commit 65a33d0, in a clone under /tmp with an
+empty HOME, within the 180 CPU-minutes of this stage. On a CI machine with two
+cores that is at least 70 minutes of wall time, within its 120. The qcore
+configuration (extraction, DRC, LVS, three runs of its bench and two planted
+faults) takes about 2 minutes of wall time, and the planted faults of ctdsm took
+268 s. Two earlier clean runs of the same circuits gave every figure equal:
+bdff12c in 1612 s and 143.8 CPU-minutes with another CI run beside it, and
+273989e in 1350 s and 125.1 CPU-minutes. The speed of this machine scatters from
+day to day, and earlier runs of the same loop decks took up to twice as long,
+which would put a run over 180 CPU-minutes. The lock check was not applicable in
+these clones, which had no ../shared/lock beside them.
 
 ## Known behaviour
 

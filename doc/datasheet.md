@@ -13,7 +13,7 @@ virtual grounds once the new decision arrives.
 
 Every figure in this datasheet comes from one run of the project's CI
 (`.ci/run`, which runs `signoff run signoff/qcore.toml` and
-`signoff run signoff/ctdsm.toml`) on commit bdff12c, in a clean clone, unless its
+`signoff run signoff/ctdsm.toml`) on commit 65a33d0, in a clean clone, unless its
 line names another run. That run's verdicts were SIGNOFF PASS for the core
 (qcore) and SIGNOFF OPEN for the modulator: three rows are not met
 (charge_error, noise_fast and noise_slow), and they are listed under
@@ -209,8 +209,8 @@ to 0.6 of a period.
   55.97 +- 0.99 dB and 55.18 +- 1.53 dB over noise seeds 1 to 8.
 - **SNDR margin.** Each SNDR figure is the peak over six levels of one record of
   2^14 decisions with noise seed 1. With seeds 1 to 8 on the same block
-  parameters (doc/seeds.md, `make seeds` on the model folders of the CI run named
-  above) one seed of the fast mode at ff falls under 56 dB (55.55 dB, seed 7).
+  parameters (doc/seeds.md, `make seeds` on the model folders of the CI run of
+  bdff12c, whose figures are those above) one seed of the fast mode at ff falls under 56 dB (55.55 dB, seed 7).
   Everywhere else the peak stays above 56 dB, and its lowest readings are
   56.35 dB (ss, slow mode, seed 6) and 56.71 dB (ss, fast mode, seed 1), so the
   56 dB rows hold at ss and ff with under 1 dB to spare. The stretch rows
